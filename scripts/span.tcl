@@ -1,0 +1,51 @@
+# Line span from a chain of edges
+
+source [file join [file dirname [info script]] waves.tcl]
+
+namespace eval span {}
+
+# Follow one edge down a chain of nodes
+#
+# Each segment takes the first edge of the next node after the edge reached so far, so no
+# segment can skip a period. A line locked at two periods then reads two periods.
+proc span::follow {start chain limit} {
+    set time $start
+    set index 1
+    foreach edges $chain {
+        if {[catch {waves::next_after $edges $time} next]} {
+            error "node $index of the chain has no edge after [format %.4g $time] s"
+        }
+        if {$next - $time > $limit} {
+            error "node $index of the chain: segment of [format %.1f [expr {($next - $time) * 1e12}]] ps exceeds [format %.1f [expr {$limit * 1e12}]] ps"
+        }
+        set time $next
+        incr index
+    }
+    return [expr {$time - $start}]
+}
+
+# Give the chain delay of each first-node edge, one a cycle after start
+#
+# Cycles with no first-node edge give "none". A cycle whose edge cannot be followed to the end
+# of the chain fails, because that edge went missing on the way.
+proc span::per_cycle {first chain start period count limit} {
+    set result {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set low [expr {$start + $cycle * $period}]
+        set high [expr {$low + $period}]
+        set found {}
+        foreach edge $first {
+            if {$edge >= $low && $edge < $high} { lappend found $edge }
+        }
+        if {[llength $found] == 0} {
+            lappend result none
+        } elseif {[llength $found] > 1} {
+            error "cycle $cycle: [llength $found] edges on the first node"
+        } elseif {[catch {follow [lindex $found 0] $chain $limit} delay]} {
+            error "cycle $cycle: $delay"
+        } else {
+            lappend result $delay
+        }
+    }
+    return $result
+}
