@@ -1,0 +1,32 @@
+# costap everyday actions
+
+CONFIG ?= signoff/costap.toml
+BENCH ?= top
+CORNER ?= tt
+
+.PHONY: all setup test sim run signoff netlists
+
+all: test
+
+setup:
+	bash .ci/setup
+
+test: setup
+	tclsh tests/run.tcl
+
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+run: setup
+	signoff sim $(CONFIG) top_sweep --corner tt --samples 0
+
+signoff: setup
+	signoff run $(CONFIG)
+
+netlists:
+	tclsh cells/gen/interpolator.tcl > cells/interpolator.spice
+	tclsh cells/gen/core.tcl > cells/core.spice
+	tclsh cells/gen/costap.tcl > cells/costap.spice
+	tclsh benches/gen/top.tcl top > benches/top.sp
+	tclsh benches/gen/top.tcl top_sweep > benches/top_sweep.sp
+	tclsh benches/gen/top.tcl standby > benches/standby.sp

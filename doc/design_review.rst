@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan of costap was reviewed before design work by reviewers who had no part in it and worked
+concrete cases through it by hand. A second reading of the plan added three cases (S1 to S3), and
+simulation of the first cut added one more (N1). Each finding below names the case that fails, how
+serious it is, what was changed, and the test or run that covers it. "Listed" means the part is not
+built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ph0 drove buffer 0 and a detector buffer while ph32 drove one, so ph0 carried 3 to 7 fF more
+       behind Ru/4 and the loop added 2 to 17 ps to the span.
+     - blocker
+     - Every interpolator output drives exactly one tap buffer. Buffer 32 on ph32 takes the code of
+       tap 0 and a latch-input dummy, by wires equal to buffer 0's.
+     - line bench, span at the buffer outputs at every corner; top_sweep bin 0
+   * - R2
+     - The detector armed as en rose, while the bias and buffer 32 were still starting, and could hold
+       the line at the preset or lock it at 2T.
+     - blocker
+     - The start-up block holds the detector reset and the pump off until the bias is up and buffer 32
+       has toggled, enables the feedback input first and the reference input after the first feedback
+       edge.
+     - line bench from a true power-down at every corner; the planted arming fault is listed
+   * - R3
+     - A 2.1 fF bank unit needed a trim node of 0.41 to 0.65 ps/fF, which a small driver cannot give
+       within the power budget.
+     - blocker
+     - Bank unit of two minimum MIMs in series (1.07 fF) and about 1.3 kohm of rppd in series.
+     - trim bench at every corner, all 31 steps
+   * - R4
+     - The first trim step is the largest, so a window checked at one code can miss the 0-to-1 step.
+     - major
+     - Every step is measured.
+     - trim bench, ``trim.step_max_ps`` is the largest of all 31 steps
+   * - R5
+     - Measured against phase 0 alone, code 0 never moved and +9 ps on tap 0 with -9 ps on another
+       needed 18 ps of correction.
+     - major
+     - The search centres its corrections on the midrange of all 32 errors.
+     - listed: the trim-search logic and its bench
+   * - R6
+     - The search waited for no code to move, which counting noise never allows, and had no sign that a
+       code was ready.
+     - major
+     - Done after four rounds, status bits, and the ``captured`` output from a replica latch.
+     - ``captured`` is checked for every hit in top and top_sweep; the logic is listed
+   * - R7
+     - Figures could pass when the circuit did not run (a dead latch, a line stuck at the preset, a bias
+       that never starts, a tap with no crossings).
+     - major
+     - Bisection checks its ends, relock needs a final span within 4 ps, start-up uses an absolute window,
+       every edge list is counted per cycle.
+     - tests of the measurement scripts, each with its dead case
+   * - R8
+     - vctrl preset to a rail left the replica amplifier saturated for about 62 cycles at ss_hot.
+     - major
+     - vctrl is preset to V_pre, set by a replica, and G at lock lies between 0.2 and 0.6.
+     - line bench prints ``replica_linear_ns``, relock at every corner
+   * - R9
+     - top_sweep could not hit at the budgeted rate and stay within its CPU time.
+     - major
+     - Hits every 2 cycles for the sweep and a separate 8-cycle power window with one hit.
+     - top_sweep at tt
+   * - R10
+     - The CI budget did not close.
+     - major
+     - A run table sized with the measured rate, faults aimed at short rows.
+     - CPU time per bench in the README
+   * - R11
+     - The trim bench drove 32 buffers from one phase and slowed its input edge.
+     - major
+     - One buffer fed by a real interpolator group.
+     - trim bench prints ``input_edge_ps``
+   * - R12
+     - The dummy outputs drove no buffer, so the end taps ran fast.
+     - major
+     - Each dummy output is loaded by a powered copy of the buffer's input stage.
+     - line bench prints ``t8_t0_ps`` and ``ph32_ph0_ps``
+   * - R13
+     - vbn had to slew 0.5 to 0.8 V across 0.5 pF after vctrl entered range, so acquisition from
+       ff_cold took 95 to 100 cycles.
+     - major
+     - vbn is preset with vctrl, the bias amplifier has 120 uA and a PMOS input pair.
+     - line bench at every corner
+   * - S1
+     - With the loop locked, jitter of 1 ps either way puts no feedback edge between two reference
+       edges, and the rule "two reference edges with no feedback edge return to the preset" resets a
+       healthy loop.
+     - major
+     - The loop returns to the preset only when the detector's up output is still asserted half a period
+       after a reference edge.
+     - start-up block; a jittered-reference case in the line bench is listed
+   * - S2
+     - A hit 10.5 bins after tap 0 rises leaves taps 27 to 31 and 0 to 10 high. Read as a 0-to-1
+       boundary, the bin is 26, set by the falling edges, so trimming would move the wrong edges.
+     - major
+     - The bin is the tap i with code_i = 1 and code_(i+1) = 0, taken circularly, in the decoder and
+       the benches. The model's separate falling-edge offsets are listed with the model.
+     - decoder tests (``decode.bin.example``, the 10.5-bin hit); top and top_sweep judge that boundary
+   * - S3
+     - ``captured`` lasts only as long as the hit, so a 100 MHz search sampling it sees about one 2 ns
+       hit in five.
+     - major
+     - The search will count each rising edge of ``captured`` through a toggle flop that it synchronises
+       and edge-detects, tested with 1 ns hits 40 ns apart at varying clock phases.
+     - listed: the trim-search logic
+   * - N1
+     - Wired straight onto the line taps, the interpolator joins each cell's output to its input through
+       the resistors between neighbouring taps. The loop gain is above 1, the line shows 150 mV of
+       input hysteresis at DC, and at tt it stops toggling above vctrl 0.33 V.
+     - blocker
+     - Each tap drives the interpolator through its own tap driver, a symmetric-load cell on the same
+       bias, and the line cells carry only the next cell and a driver.
+     - line bench; the architecture change has not had an independent review yet
