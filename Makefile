@@ -30,3 +30,5 @@ netlists:
 	tclsh benches/gen/top.tcl top > benches/top.sp
 	tclsh benches/gen/top.tcl top_sweep > benches/top_sweep.sp
 	tclsh benches/gen/top.tcl standby > benches/standby.sp
+	tclsh benches/gen/line.tcl line > benches/line.sp
+	tclsh benches/gen/line.tcl startup > benches/startup.sp

@@ -1,0 +1,44 @@
+# costap
+
+costap is a fine-time interpolator macro for a multi-channel time-of-flight PET readout chip on IHP
+SG13G2. It divides one 781.25 ps period of a 1280 MHz reference into 32 bins of 24.41 ps. A
+delay-locked loop of symmetric-load differential cells holds eight stages across exactly one period,
+an rppd network interpolates each stage by 4, 33 tap buffers with a 5-bit capacitive trim turn the
+phases into CMOS edges, and 32 sense-amplifier latches that a hit clocks together record a circular
+thermometer code. The whole macro is hand-written SPICE on the kit's sg13_lv transistors, rppd
+resistors and MIM capacitors, from 1.08 V to 1.32 V and from -20 C to 85 C.
+
+## Block diagram
+
+```
+ref_p/ref_n -> D-1 -> D0 -> D1 -> ... -> D8 -> D9 -> D10      line (D-1, D9, D10 dummies)
+                |      |     |            |      |
+               B-1    B0    B1    ...    B8     B9             tap drivers
+                '------'-----'-- rppd interpolator --'-----'
+                      ph0  ph1  ...  ph31  ph32   (+6 dummy outputs, each into a tap input stage)
+                       |    |         |     |
+             tap_buffer 0 .. 31 (trim_T)   tap_buffer 32 (trim_0, latch-input dummy)
+                       |    |         |     |
+  hit -> hit_tree -> capture_latch 0..31    |
+                       |              |     |
+                  code_0..31         pfd (buffer 0 against buffer 32)
+                                      -> charge_pump -> vctrl -> replica_bias -> vbn
+                                      ^ startup (preset V_pre, sequenced arming, lock-loss return)
+```
+
+Three choices set this design apart from a plain delay line:
+
+- The interpolator is a constant-conductance rppd network. Output j of a group joins tap k through
+  4-j unit resistors in parallel and tap k+1 through j units, so every phase sees the same source
+  resistance of Ru/4 and the same load.
+- The trim node of each tap buffer is driven through an rppd series resistor of about 1.3 kohm, so
+  the delay added per femtofarad is set by a resistor that moves 11% over the res corners rather
+  than by a MOS driver that moves 80% over process, supply and temperature.
+- Start-up presets vctrl to V_pre, the lowest level the replica bias still follows, made by a
+  replica cell rather than a rail. It arms the phase detector in sequence (feedback input first,
+  reference input after the first feedback edge), so the first comparison can only lengthen the
+  line and the loop cannot lock at 0 or 2 periods.
+
+Each tap drives the interpolator through a tap driver (B-1 to B9), because the resistors between
+neighbouring taps, wired straight onto the line, close a positive loop around every cell and latch
+the line (see `doc/failures.md`).
