@@ -14,7 +14,7 @@ proc main {folder} {
     set data [waves::read [file join $folder line.txt]]
     set time [waves::column $data time]
     set supply [waves::column $data v(vdd)]
-    set vdd [lindex $supply 0]
+    set vdd [waves::value_at $time $supply 1.5e-9]
     set half [expr {$vdd / 2}]
 
     # find the reference period and the enable edge

@@ -27,7 +27,7 @@ proc main {folder} {
     global vbn_low vbn_high replica_band
     set data [waves::read [file join $folder startup.txt]]
     set time [waves::column $data time]
-    set vdd [lindex [waves::column $data v(vdd)] 0]
+    set vdd [waves::value_at $time [waves::column $data v(vdd)] 1.5e-9]
     set half [expr {$vdd / 2}]
 
     # find enable and the reference period

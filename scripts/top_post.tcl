@@ -11,8 +11,8 @@ proc main {folder kind} {
     global aperture
     set data [waves::read [file join $folder top.txt]]
     set time [waves::column $data time]
-    set vdd [lindex [waves::column $data v(vdd)] 0]
-    set vddd [lindex [waves::column $data v(vddd)] 0]
+    set vdd [waves::value_at $time [waves::column $data v(vdd)] 1.5e-9]
+    set vddd [waves::value_at $time [waves::column $data v(vddd)] 1.5e-9]
 
     # find the hits and the expected count
     set hits [waves::crossings $time [waves::column $data v(hit)] [expr {$vddd / 2}] rise -hysteresis 0.1]

@@ -14,7 +14,7 @@ proc record {path {drop ""}} {
     for {set t 0.0} {$t <= $stop} {set t [expr {$t + 10e-12}]} { lappend grid $t }
     set reference {}
     for {set k 0} {0.2e-9 + $k * $period < $stop} {incr k} { lappend reference [expr {0.2e-9 + $k * $period}] }
-    dict set columns v(vdd) [sample [list 0.0 1.2 $step 1.2 [expr {$step + 50e-12}] 1.21] $grid]
+    dict set columns v(vdd) [sample [list 0.0 0.0 1e-9 1.2 $step 1.2 [expr {$step + 50e-12}] 1.21] $grid]
     dict set columns v(ref_p) [sample [square $reference 0.0 1.2] $grid]
     dict set columns v(en) [sample [list 0.0 0.0 $start 0.0 [expr {$start + 30e-12}] 1.2] $grid]
     dict set columns v(vctrl) [sample {0.0 0.4} $grid]

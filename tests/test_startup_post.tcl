@@ -13,7 +13,7 @@ proc record {path replica_at toggle_at} {
     for {set k 0} {0.2e-9 + $k * $period < $stop} {incr k} { lappend reference [expr {0.2e-9 + $k * $period}] }
     set toggles {}
     for {set t $toggle_at} {$t < $stop - $period} {set t [expr {$t + $period}]} { lappend toggles $t }
-    dict set columns v(vdd) [sample {0.0 1.2} $grid]
+    dict set columns v(vdd) [sample {0.0 0.0 1e-9 1.2} $grid]
     dict set columns v(ref_p) [sample [square $reference 0.0 1.2] $grid]
     dict set columns v(en) [sample {0.0 0.0 2e-9 0.0 2.03e-9 1.2} $grid]
     dict set columns v(vctrl) [sample {0.0 0.4} $grid]

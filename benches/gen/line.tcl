@@ -23,13 +23,13 @@ foreach cell {core delay_cell interpolator replica_bias pfd charge_pump startup 
 puts ""
 
 if {$kind eq "line"} {
-    puts "* supplies, analog supply steps by 10 mV after lock"
-    puts "vdd vdd 0 pwl(0 {vdd} 80n {vdd} 80.05n {vdd+0.01})"
+    puts "* supplies ramp up from zero with en low, the analog supply steps by 10 mV after lock"
+    puts "vdd vdd 0 pwl(0 0 1n {vdd} 80n {vdd} 80.05n {vdd+0.01})"
 } else {
-    puts "* supplies"
-    puts "vdd vdd 0 {vdd}"
+    puts "* supplies ramp up from zero with en low"
+    puts "vdd vdd 0 pwl(0 0 1n {vdd})"
 }
-puts "vddd vddd 0 {vddd}"
+puts "vddd vddd 0 pwl(0 0 1n {vddd})"
 puts ""
 puts "* reference and enable through 50 ohm, 30 ps edges"
 puts "vrefp refp_src 0 pulse(0 {vdd} 0.2n 30p 30p 360.625p 781.25p)"
@@ -87,7 +87,7 @@ foreach name $taps { lappend saves v(xcore.${name}p) v(xcore.${name}n) }
 for {set i 0} {$i < [llength $saves]} {incr i 8} {
     puts "save [join [lrange $saves $i [expr {$i + 7}]] { }]"
 }
-puts "tran 5p $stop 0 5p"
+puts "tran 5p $stop 0 5p uic"
 puts ""
 puts "* write the differential phases for the measurement script"
 set columns {v(vdd) v(ref_p) v(en) v(vctrl) v(vbn) vrep v(tap0) v(tap32)}

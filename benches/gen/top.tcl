@@ -26,9 +26,9 @@ foreach cell {costap core delay_cell interpolator replica_bias pfd charge_pump s
 }
 puts ""
 
-puts "* supplies"
-puts "vdd vdd 0 {vdd}"
-puts "vddd vddd 0 {vddd}"
+puts "* supplies ramp up from zero with en low"
+puts "vdd vdd 0 pwl(0 0 1n {vdd})"
+puts "vddd vddd 0 pwl(0 0 1n {vddd})"
 puts ""
 
 puts "* reference through 50 ohm, 30 ps edges"
@@ -93,7 +93,7 @@ puts ".control"
 puts "set num_threads=1"
 if {$kind eq "standby"} {
     puts "save v(en) i(vdd) i(vddd)"
-    puts "tran 10p $stop 0 10p"
+    puts "tran 10p $stop 0 10p uic"
     puts ""
     puts "* take the idle current from the transient, last 4 ns"
     puts "meas tran vdd_ua avg i(vdd) from=8n to=12n"
@@ -114,7 +114,7 @@ puts "save i(vdd) i(vddd)"
 for {set i 0} {$i < [llength $saves]} {incr i 8} {
     puts "save [join [lrange $saves $i [expr {$i + 7}]] { }]"
 }
-puts "tran 10p $stop 0 10p"
+puts "tran 10p $stop 0 10p uic"
 if {$kind eq "top_sweep"} {
     puts ""
     puts "* supply power over the 8-cycle window with its one hit"
