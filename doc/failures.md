@@ -32,3 +32,37 @@ Cause: the switch that turns the bias mirror off had its gate on the inverted en
 mirror gate at vdd while the block was on.
 
 Fix: the switch gate takes en itself.
+
+## A StrongARM latch with a 0.13 um input pair did not resolve at ss_cold
+
+With its gate at vref = vddd/2, the input NMOS carried 2 uA/um at ss_cold, and regeneration had to
+pass through it. A D-low decision took 430 ps at tt and never resolved at ss_cold.
+
+Fix: 0.4 um inputs, whose lower threshold keeps the vref side conducting, in a double-tail latch
+whose latch stage regenerates from its own supply switch.
+
+## The double-tail latch reversed a decision when D fell during it
+
+One integrating node stopped half way and held its reset device half on for 400 ps, after which the
+latch flipped. Fix: both integrating nodes are discharged two gate delays after the clock, which
+closes the aperture.
+
+## Two clock inverters added 1.2 ps of capture-point sigma
+
+The kit's length mismatch is a fixed 2 nm per instance, about 1.5% of current at minimum length.
+Fix: timing devices are split into separate instances of 1 um or less, which brought the clock
+path to 0.67 ps and the capture-point sigma from about 2.3 ps to 1.8 ps.
+
+## Incomplete precharge moved the falling capture point by 65 ps
+
+With 300 ps between hits and 0.5 um precharge devices, the previous decision was still held at the
+next hit. Fix: 1 um precharge devices. A hit must stay low for about 0.5 ns between pulses.
+
+## The bisection read unresolved decisions at the ss corners
+
+Regeneration at 1.08 V has a time constant above 100 ps, and q was at 88% of the rail when read.
+Fix: q is read 2.15 ns after the hit.
+
+## captured rose only 12 ps after the slowest latch at ff_cold
+
+Fix: two more inverter stages after the replica latch.
