@@ -2,11 +2,11 @@
 .subckt delay_cell inp inn outp outn vctrl vbn vdd vss
 
 * symmetric loads, diode half and vctrl half matched
-xln_d outn outn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xln_c outn vctrl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlp_d outp outp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlp_c outp vctrl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1 um loads: about 100 uA at vctrl 0.40 V, 97.7 ps into two cell inputs
+xln_d outn outn vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xln_c outn vctrl vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xlp_d outp outp vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xlp_c outp vctrl vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* 1.8 um loads: lock near vctrl 0.51 V at tt and 0.31 V at ss_hot, where V_pre still gives 0.75 T
 
 * input pair
 xin_p outn inp tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,11 +27,11 @@ cwp outp vss 2f
 .subckt tap_driver inp inn outp outn vctrl vbn vdd vss
 
 * symmetric loads, twice the line cell
-xln_d outn outn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xln_c outn vctrl vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp_d outp outp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp_c outp vctrl vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 2 um: 200 uA for the 16 resistor units and their 30 fF on each output
+xln_d outn outn vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xln_c outn vctrl vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xlp_d outp outp vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xlp_c outp vctrl vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+* 3.6 um: twice the line cell, for the 16 resistor units and their 30 fF on each output
 
 * input pair
 xin_p outn inp tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -14,7 +14,7 @@ xref_sw rb en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 * amplifier tail, 6x the reference
 xtail_a ptail pb vdd vdd sg13_lv_pmos w=24u l=0.5u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 * 24 um: 120 uA, slews 0.5 pF of tail gates by 0.5 V in 2 ns
-xoff_a pb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_a pb en vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 * pulls the mirror gate to vdd when off
 
 * PMOS input pair, vctrl sits near 0.4 V
@@ -27,8 +27,8 @@ xld_d mirr mirr vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 xld_o vbn mirr vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * replica half cell, a copy of one side of the line cell
-xrep_d vrep vrep vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrep_c vrep vctrl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrep_d vrep vrep vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xrep_c vrep vctrl vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xrep_in vrep vdd rtail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrep_t rtail vsense vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

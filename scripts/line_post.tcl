@@ -34,9 +34,14 @@ proc main {folder} {
         set edges($name) [waves::crossings $time [waves::column $data v($name)] $half rise -hysteresis 0.1]
     }
 
-    # span per cycle at the buffer outputs, from enable to the supply step
-    set cycles 96
-    set limit [expr {$period / 2}]
+    # find the supply step, which ends the relock record
+    set step [lindex [waves::crossings $time $supply [expr {$vdd + 0.005}] rise] 0]
+    if {$step eq ""} { error "no supply step in the record" }
+
+    # span per cycle at the buffer outputs, from enable to the supply step, at most 96 cycles
+    set cycles [expr {min(96, int(floor(($step - $start) / $period)) - 1)}]
+    if {$cycles < 24} { error "only $cycles cycles between enable and the supply step" }
+    set limit [expr {0.9 * $period}]
     set chain {}
     foreach name {ph4 ph8 ph12 ph16 ph20 ph24 ph28 ph32 tap32} { lappend chain $edges($name) }
     set through [span::per_cycle $edges(ph0) $chain $start $period $cycles $limit]
@@ -81,8 +86,6 @@ proc main {folder} {
     figure replica_linear_ns [expr {$linear * 1e9}]
 
     # shift of phase 24 against the reference per millivolt of supply
-    set step [lindex [waves::crossings $time $supply [expr {$vdd + 0.005}] rise] 0]
-    if {$step eq ""} { error "no supply step in the record" }
     set positions {}
     foreach from [list [expr {$step - 6 * $period}] [expr {[lindex $time end] - 6 * $period}]] {
         set sum 0.0

@@ -26,8 +26,8 @@ proc span::follow {start chain limit} {
 
 # Give the chain delay of each first-node edge, one a cycle after start
 #
-# Cycles with no first-node edge give "none". A cycle whose edge cannot be followed to the end
-# of the chain fails, because that edge went missing on the way.
+# Cycles with no first-node edge, or whose edge cannot be followed to the end of the chain, give
+# "none": the line is not running there. Callers judge where "none" may stand.
 proc span::per_cycle {first chain start period count limit} {
     set result {}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
@@ -42,7 +42,7 @@ proc span::per_cycle {first chain start period count limit} {
         } elseif {[llength $found] > 1} {
             error "cycle $cycle: [llength $found] edges on the first node"
         } elseif {[catch {follow [lindex $found 0] $chain $limit} delay]} {
-            error "cycle $cycle: $delay"
+            lappend result none
         } else {
             lappend result $delay
         }

@@ -79,6 +79,6 @@ close $channel
 check_error line_post.garbled {post $garbled} "*not a number*"
 set dead [folder dead]
 record [file join $dead line.txt] ph16
-check_error line_post.dead_phase {post $dead} "*node 4 of the chain has no edge*"
+check_error line_post.dead_phase {post $dead} "*line not locked*has no edge*"
 
 test::finish

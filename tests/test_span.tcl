@@ -40,7 +40,7 @@ check span.per_cycle.count {llength $samples} 8
 # Refuse a phase that never toggles
 set chain [list [edges 100e-12 10] [edges 200e-12 10] {}]
 check_error span.follow.dead_node {span::follow [lindex $first 0] $chain 400e-12} "node 3 of the chain has no edge*"
-check_error span.per_cycle.dead_node {span::per_cycle $first $chain 1e-9 $period 4 400e-12} "cycle 0: node 3*"
+check span.per_cycle.dead_node {span::per_cycle $first $chain 1e-9 $period 4 400e-12} {none none none none}
 
 # Refuse a segment longer than the limit
 set chain [list [edges 100e-12 10] [edges 650e-12 10]]

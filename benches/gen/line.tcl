@@ -24,7 +24,7 @@ puts ""
 
 if {$kind eq "line"} {
     puts "* supplies ramp up from zero with en low, the analog supply steps by 10 mV after lock"
-    puts "vdd vdd 0 pwl(0 0 1n {vdd} 80n {vdd} 80.05n {vdd+0.01})"
+    puts "vdd vdd 0 pwl(0 0 1n {vdd} 55n {vdd} 55.05n {vdd+0.01})"
 } else {
     puts "* supplies ramp up from zero with en low"
     puts "vdd vdd 0 pwl(0 0 1n {vdd})"
@@ -75,7 +75,7 @@ puts "set num_threads=1"
 if {$kind eq "line"} {
     set phases {ph0 ph4 ph8 ph12 ph16 ph20 ph24 ph28 ph32}
     set taps {t0 t1 t2 t3 t4 t5 t6 t7 t8}
-    set stop 95n
+    set stop 67n
 } else {
     set phases {}
     set taps {}
@@ -87,7 +87,7 @@ foreach name $taps { lappend saves v(xcore.${name}p) v(xcore.${name}n) }
 for {set i 0} {$i < [llength $saves]} {incr i 8} {
     puts "save [join [lrange $saves $i [expr {$i + 7}]] { }]"
 }
-puts "tran 5p $stop 0 5p uic"
+puts "tran 10p $stop 0 10p uic"
 puts ""
 puts "* write the differential phases for the measurement script"
 set columns {v(vdd) v(ref_p) v(en) v(vctrl) v(vbn) vrep v(tap0) v(tap32)}

@@ -49,18 +49,18 @@ switch $kind {
         # step 4 1/8 bins a hit, so the eight hits sample every eighth of a bin
         set step [expr {2 * $period + 4.125 * $period / 32}]
         puts "ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})"
-        puts "vhit hit_src 0 pulse(0 {vddd} 80.1n 30p 30p 600p [format %.6gp [expr {$step * 1e12}]] 8)"
-        set stop [format %.4gn [expr {(80.1e-9 + 8 * $step + 1e-9) * 1e9}]]
+        puts "vhit hit_src 0 pulse(0 {vddd} 45.1n 30p 30p 600p [format %.6gp [expr {$step * 1e12}]] 8)"
+        set stop [format %.4gn [expr {(45.1e-9 + 8 * $step + 1e-9) * 1e9}]]
     }
     top_sweep {
         # One hit in the power window, then one bin later every hit. The first sweep hit is placed at
         # the centre of bin 0 from the typical-corner path delays (hit tree against tap 0).
         set step [expr {2 * $period + $period / 32}]
         puts "ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})"
-        puts "vwindow hit_src hit_mid pwl(0 0 52.5n 0 52.53n {vddd} 53.13n {vddd} 53.16n 0)"
+        puts "vwindow hit_src hit_mid pwl(0 0 31.5n 0 31.53n {vddd} 32.13n {vddd} 32.16n 0)"
         puts "vsweep hit_mid 0 pulse(0 {vddd} {sweep_start} 30p 30p 600p [format %.6gp [expr {$step * 1e12}]] 32)"
-        puts ".param sweep_start=58.2n"
-        set stop [format %.4gn [expr {(58.2e-9 + 32 * $step + 0.3e-9) * 1e9}]]
+        puts ".param sweep_start=36.2n"
+        set stop [format %.4gn [expr {(36.2e-9 + 32 * $step + 0.3e-9) * 1e9}]]
     }
 }
 puts "ren en_src en 50"
@@ -119,7 +119,7 @@ if {$kind eq "top_sweep"} {
     puts ""
     puts "* supply power over the 8-cycle window with its one hit"
     puts "let power = -(v(vdd) * i(vdd) + v(vddd) * i(vddd))"
-    puts "meas tran window_w avg power from=50.2n to=56.45n"
+    puts "meas tran window_w avg power from=28.325n to=34.575n"
     puts "let active = window_w * 1e3"
     puts "echo \"active_mw = \$&active\""
 }
