@@ -66,3 +66,39 @@ Fix: q is read 2.15 ns after the hit.
 ## captured rose only 12 ps after the slowest latch at ff_cold
 
 Fix: two more inverter stages after the replica latch.
+
+## The line could not reach a preset below T at ss_hot
+
+With 1 um loads the loop locked near vctrl 0.19 V at ss_hot, and the lowest level the replica bias
+follows (about 0.22 V) already gave a span of 850 to 870 ps, so the loop could not acquire and the
+lock-loss detector returned it to the preset every 11.7 ns.
+
+Fix: symmetric loads 1.8 times wider in the line cell, the tap driver, the replica and the V_pre
+replica, and the pump's vctrl-gated reference in proportion. Lock moves to about 0.51 V at tt and
+0.31 V at ss_hot, where V_pre gives 0.75 T.
+
+## Loading fb more than ref moved the lock by 12.6 ps
+
+The start-up block first loaded buffer 32 more than buffer 0, and the loop settled 12.6 ps short.
+Fix: the block loads its ref and fb inputs alike, with dummy gates on ref.
+
+## Pump charge sharing and copy mismatch gave tens of picoseconds of offset
+
+Switching at the current sources shared charge with vctrl, reduced-swing switch drives drooped, and
+NMOS-to-PMOS copies differed by 3 to 16% in weak inversion. Fix: pass-gate switches into a single
+dump node held at vctrl by a diode copy of the reference, and the dn current from cascoded PMOS
+copies of the vctrl-gated reference.
+
+## The pump never started in transient
+
+A cascode bias deadlocked at enable, which the operating point hid. Fix: the vcp leg is mirrored
+from the vcn leg.
+
+## The first reference edge after arming was missed
+
+The window for en_ref is T less the preset span, about 250 ps at tt, which a kit flop missed.
+Fix: a fast dynamic flop clocked straight from fb.
+
+## The first comparisons overshot and tripped the lock-loss detector
+
+With the bias loop's lag added, the loop gain was too high. Fix: 27 uA of pump current into 150 fF.
