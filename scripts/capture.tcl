@@ -1,16 +1,16 @@
-# Judging one captured hit against the taps at the latches
+# Judging captured hits against the taps at the latches
 
 source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] decode.tcl]
 
 namespace eval capture {}
 
-# Give the bin an ideal latch takes and its distance to the nearer bin edge
+# Give where a hit fell among the taps, in bins, as the latch clocks saw it
 #
 # clocks holds the clock edge of each latch for this hit, levels the tap level each latch saw at
 # that edge, and rises the rising edges of each tap. The bin is bounded by the rising edges of tap
-# i and tap i+1, so the margin is measured to those two edges only.
-proc capture::ideal {clocks levels rises threshold} {
+# i and tap i+1; the result is i plus the fraction of that interval the clock had covered.
+proc capture::position {clocks levels rises threshold} {
     set count [llength $clocks]
     if {[llength $levels] != $count || [llength $rises] != $count} {
         error "clocks, levels and rises differ in length"
@@ -31,23 +31,43 @@ proc capture::ideal {clocks levels rises threshold} {
     }
     set lead [expr {$early - $before}]
     set lag [expr {$after - $late}]
-    set side [expr {$lead <= $lag ? -1 : 1}]
-    return [list $bin [expr {min($lead, $lag)}] $side]
+    return [expr {$bin + $lead / ($lead + $lag)}]
 }
 
-# Judge a captured code against the ideal bin
+# Fold a difference of bins into (-count/2, count/2]
+proc capture::fold {value count} {
+    set value [expr {fmod($value, $count)}]
+    if {$value > $count / 2.0} { set value [expr {$value - $count}] }
+    if {$value <= -$count / 2.0} { set value [expr {$value + $count}] }
+    return $value
+}
+
+# Find the latency that explains the most hits, and count the hits it does not explain
 #
-# Within the aperture of a bin edge either bin on that edge is right. Returns "ok" or the reason.
-proc capture::judge {captured ideal margin side aperture count} {
-    if {[catch {decode::bin $captured} bin]} {
-        return "no bin: $bin"
+# A hit at position p captured as bin c is explained by a latency d (in bins) when c = floor(p + d),
+# that is when c - p lies in (d - 1, d]. Within the aperture of a bin edge either bin is accepted.
+# Hits with no valid code (given as "-") are never explained. Returns the latency and the count.
+proc capture::latency {positions captured aperture count} {
+    if {[llength $positions] != [llength $captured] || [llength $positions] == 0} {
+        error "positions and captured bins differ in length or are empty"
     }
-    if {$bin == $ideal} {
-        return ok
+    set offsets {}
+    foreach p $positions c $captured {
+        lappend offsets [expr {$c eq "-" ? "-" : [fold [expr {$c - $p}] $count]}]
     }
-    set neighbour [expr {($ideal + $side + $count) % $count}]
-    if {$margin < $aperture && $bin == $neighbour} {
-        return ok
+    set best {}
+    set fewest [expr {[llength $offsets] + 1}]
+    foreach candidate $offsets {
+        if {$candidate eq "-"} continue
+        set misses 0
+        foreach o $offsets {
+            if {$o eq "-" || $o > $candidate + $aperture || $o <= $candidate - 1 - $aperture} { incr misses }
+        }
+        if {$misses < $fewest} {
+            set fewest $misses
+            set best $candidate
+        }
     }
-    return "captured bin $bin, expected $ideal"
+    if {$best eq ""} { return [list {} [llength $offsets]] }
+    return [list $best $fewest]
 }

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] decode.tcl]
 source [file join [file dirname [info script]] capture.tcl]
 
-# Either bin on an edge is right within this distance of the edge
-set aperture 6e-12
+# Either bin on an edge is right within a quarter bin of the edge
+set aperture 0.25
 
 proc main {folder kind} {
     global aperture
@@ -35,9 +35,9 @@ proc main {folder kind} {
         lappend codes [waves::column $data v(code_$t)]
     }
 
-    # judge every hit
-    set errors 0
-    set seen {}
+    # place every hit among the taps and read its code
+    set positions {}
+    set bins {}
     set slowest 0.0
     set index 0
     foreach hit $hits {
@@ -48,7 +48,7 @@ proc main {folder kind} {
             lappend edges $edge
             lappend levels [waves::value_at $time $tap $edge]
         }
-        lassign [capture::ideal $edges $levels $rises [expr {$vdd / 2}]] ideal margin side
+        set position [capture::position $edges $levels $rises [expr {$vdd / 2}]]
 
         # sample the held code just before the next hit
         set until [expr {$index + 1 < [llength $hits] ? [lindex $hits [expr {$index + 1}]] : [lindex $time end]}]
@@ -57,35 +57,42 @@ proc main {folder kind} {
         set voltages {}
         foreach code $codes { lappend voltages [waves::value_at $time $code $sample] }
         if {[catch {decode::bits $voltages [expr {$vddd / 2}] [expr {0.1 * $vddd}]} bits]} {
-            set verdict "unresolved: $bits"
-            set got "-"
+            set got -
+            set note "unresolved: $bits"
+        } elseif {[catch {decode::bin $bits} got]} {
+            set note $got
+            set got -
         } else {
-            set verdict [capture::judge $bits $ideal $margin $side $aperture 32]
-            set got [expr {[catch {decode::bin $bits} value] ? "-" : $value}]
+            set note ""
         }
 
-        # check that captured rose for this hit
+        # a hit whose captured output never rose has no valid code
         if {[catch {waves::next_after $captured $hit} rose] || $rose > $sample} {
-            set verdict "captured did not rise"
+            set got -
+            set note "captured did not rise"
         } else {
             set slowest [expr {max($slowest, $rose - $hit)}]
         }
-        if {$verdict ne "ok"} { incr errors }
-        puts [format "hit %2d at %8.3f ns: expected bin %2d (margin %5.1f ps), captured %s: %s" \
-            $index [expr {$hit * 1e9}] $ideal [expr {$margin * 1e12}] $got $verdict]
-
-        # the sweep hits must sit at bin centres, one in every bin
-        if {$kind eq "sweep" && $index > 0} {
-            if {$margin < 8e-12} {
-                error "hit $index is [format %.1f [expr {$margin * 1e12}]] ps from a bin edge, not at a bin centre"
-            }
-            lappend seen $ideal
-        }
+        lappend positions $position
+        lappend bins $got
+        puts [format "hit %2d at %8.3f ns: at tap position %6.3f, captured bin %s %s" \
+            $index [expr {$hit * 1e9}] $position $got $note]
         incr index
     }
-    if {$kind eq "sweep" && [llength [lsort -unique $seen]] != 32} {
-        error "the sweep reached [llength [lsort -unique $seen]] bins, not 32"
+
+    # explain the codes by one latency; the sweep allows no aperture at all
+    if {$kind eq "sweep"} {
+        lassign [capture::latency [lrange $positions 1 end] [lrange $bins 1 end] 0.0 32] latency errors
+        lassign [capture::latency [lrange $positions 0 0] [lrange $bins 0 0] 0.0 32] - window
+        incr errors $window
+        set seen [lsort -unique [lsearch -all -inline -not [lrange $bins 1 end] -]]
+        if {[llength $seen] != 32} {
+            error "the sweep captured [llength $seen] distinct bins, not 32"
+        }
+    } else {
+        lassign [capture::latency $positions $bins $aperture 32] latency errors
     }
+    if {$latency ne ""} { puts "latency_bins = [format %.3f $latency]" }
     puts "captured_delay_ps = [format %.1f [expr {$slowest * 1e12}]]"
     puts "bin_errors = $errors"
 }

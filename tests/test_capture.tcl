@@ -22,45 +22,48 @@ proc scene {hit} {
     return [list $clocks $levels $rises]
 }
 
-# Find the bin and margin of a hit 10.5 bins after tap 0
+# Place hits among the taps
 lassign [scene [expr {10.5 * $bin}]] clocks levels rises
-lassign [capture::ideal $clocks $levels $rises 0.6] ideal margin side
-check capture.ideal.bin {set ideal} 10
-check_close capture.ideal.margin {expr {$margin * 1e12}} [expr {0.5 * $bin * 1e12}] 0.01
-
-# Measure the margin to the nearer edge, early and late in the bin
+check_close capture.position.mid_bin {capture::position $clocks $levels $rises 0.6} 10.5 0.001
 lassign [scene [expr {20.2 * $bin}]] clocks levels rises
-lassign [capture::ideal $clocks $levels $rises 0.6] ideal margin side
-check capture.ideal.early_bin {set ideal} 20
-check_close capture.ideal.early_margin {expr {$margin * 1e12}} [expr {0.2 * $bin * 1e12}] 0.01
-check capture.ideal.early_side {set side} -1
-lassign [scene [expr {20.9 * $bin}]] clocks levels rises
-lassign [capture::ideal $clocks $levels $rises 0.6] ideal margin side
-check_close capture.ideal.late_margin {expr {$margin * 1e12}} [expr {0.1 * $bin * 1e12}] 0.01
-check capture.ideal.late_side {set side} 1
+check_close capture.position.early {capture::position $clocks $levels $rises 0.6} 20.2 0.001
+lassign [scene [expr {31.9 * $bin}]] clocks levels rises
+check_close capture.position.wrap {capture::position $clocks $levels $rises 0.6} 31.9 0.001
 
-# Wrap from bin 31 to bin 0
-lassign [scene [expr {31.5 * $bin}]] clocks levels rises
-check capture.ideal.wrap {lindex [capture::ideal $clocks $levels $rises 0.6] 0} 31
+# Fold bin differences around the ring
+check_close capture.fold.positive {capture::fold 30.5 32} -1.5 1e-9
+check_close capture.fold.negative {capture::fold -17 32} 15 1e-9
+check_close capture.fold.small {capture::fold 2.25 32} 2.25 1e-9
 
-# Judge captured codes
-set code10 [concat [lrepeat 11 1] [lrepeat 16 0] [lrepeat 5 1]]
-set code11 [concat [lrepeat 12 1] [lrepeat 16 0] [lrepeat 4 1]]
-set code9 [concat [lrepeat 10 1] [lrepeat 16 0] [lrepeat 6 1]]
-check capture.judge.right {capture::judge $code10 10 12e-12 -1 6e-12 32} ok
-check capture.judge.wrong_far {capture::judge $code11 10 12e-12 1 6e-12 32} "captured bin 11, expected 10"
-check capture.judge.neighbour_near {capture::judge $code11 10 2e-12 1 6e-12 32} ok
-check capture.judge.wrong_side_near {capture::judge $code9 10 2e-12 1 6e-12 32} "captured bin 9, expected 10"
-check capture.judge.other_side_near {capture::judge $code9 10 2e-12 -1 6e-12 32} ok
-set bubble [lreplace $code10 3 3 0]
-check capture.judge.bubble {string match "no bin: invalid code: bubble*" [capture::judge $bubble 10 12e-12 -1 6e-12 32]} 1
-check capture.judge.all_zero {capture::judge [lrepeat 32 0] 10 12e-12 -1 6e-12 32} "no bin: invalid code: all zeros"
+# Explain hits by one latency of 2.3 bins
+set positions {0.5 1.5 2.5 3.5 30.5 31.5}
+set captured {2 3 4 5 0 1}
+lassign [capture::latency $positions $captured 0.1 32] d misses
+check capture.latency.all_explained {set misses} 0
+check_close capture.latency.value {set d} 1.5 1e-9
 
-# Refuse taps that give no bin or a missing edge
+# Count one hit captured a bin late, placed first and last
+check capture.latency.late_first {lindex [capture::latency {0.5 1.5 2.5 3.5} {3 3 4 5} 0 32] 1} 1
+check capture.latency.late_last {lindex [capture::latency {0.5 1.5 2.5 3.5} {2 3 4 6} 0 32] 1} 1
+
+# Hits one bin apart at one fraction sit on an edge for some latency, which an aperture accepts
+check capture.latency.aperture_ambiguous {lindex [capture::latency {0.5 1.5 2.5 3.5} {3 3 4 5} 0.1 32] 1} 0
+check capture.latency.spread_fractions {lindex [capture::latency {0.1 1.35 2.6 3.85} {2 3 5 5} 0.1 32] 1} 1
+
+# Accept the neighbour within the aperture of an edge only
+check capture.latency.near_edge {lindex [capture::latency {0.05 1.05 2.05 3.05} {1 2 3 3} 0.1 32] 1} 0
+check capture.latency.far_from_edge {lindex [capture::latency {0.1 1.35 2.6 3.85} {1 2 3 3} 0.1 32] 1} 1
+
+# Count a hit with no valid code as a miss
+check capture.latency.invalid {lindex [capture::latency {0.5 1.5 2.5} {2 - 4} 0.1 32] 1} 1
+check capture.latency.all_invalid {lindex [capture::latency {0.5 1.5} {- -} 0.1 32] 1} 2
+
+# Refuse taps that give no bin, short lists or a dead tap
 lassign [scene [expr {10.5 * $bin}]] clocks levels rises
-check_error capture.ideal.flat_taps {capture::ideal $clocks [lrepeat 32 0.0] $rises 0.6} "*no single bin*all zeros*"
-check_error capture.ideal.short_lists {capture::ideal [lrange $clocks 1 end] $levels $rises 0.6} "*differ in length*"
+check_error capture.position.flat_taps {capture::position $clocks [lrepeat 32 0.0] $rises 0.6} "*no single bin*all zeros*"
+check_error capture.position.short_lists {capture::position [lrange $clocks 1 end] $levels $rises 0.6} "*differ in length*"
 set dead [lreplace $rises 11 11 {}]
-check_error capture.ideal.dead_tap {capture::ideal $clocks $levels $dead 0.6} "tap 11 has no rising edge after*"
+check_error capture.position.dead_tap {capture::position $clocks $levels $dead 0.6} "tap 11 has no rising edge after*"
+check_error capture.latency.empty {capture::latency {} {} 0.1 32} "*empty*"
 
 test::finish
