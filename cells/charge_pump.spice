@@ -53,10 +53,10 @@ xdnd_p dmp dn csp vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.
 * Both idle currents go into one dump node held at vctrl, so csn and csp do not move when the
 * current is steered and share no charge with vctrl. The node is a diode made of a copy of the
 * reference pair, which sits at vctrl when it carries the reference current. During the reset pulse
-* both currents leave the node together, so it does not drift at lock. The diode is 0.75 um wide
-* against 0.8 um in the reference because it runs at a larger drain voltage. Each millivolt between
+* both currents leave the node together, so it does not drift at lock. The diode is trimmed to
+* 1.48 um against 1.44 um in the reference, which zeroes the offset at tt. Each millivolt between
 * the dump node and vctrl moves the static offset by about 0.5 ps.
-xd_ref dmp dmp vdd vdd sg13_lv_pmos w=1.35u l=1u m=3 as=0.392p ad=0.392p ps=3.28u pd=3.28u
+xd_ref dmp dmp vdd vdd sg13_lv_pmos w=1.48u l=1u m=3 as=0.429p ad=0.429p ps=3.54u pd=3.54u
 xd_flr dmp vss vdd vdd sg13_lv_pmos w=0.5u l=6u m=3 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xd_n d1 a vss vss sg13_lv_nmos w=2u l=0.5u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xd_c dmp vcn d1 vss sg13_lv_nmos w=1u l=0.3u m=3 as=0.29p ad=0.29p ps=2.58u pd=2.58u

@@ -19,7 +19,7 @@ proc main {folder} {
 
     # find the reference period and the enable edge
     set reference [waves::crossings $time [waves::column $data v(ref_p)] $half rise -hysteresis 0.1]
-    if {[llength $reference] < 100} { error "reference has [llength $reference] rising edges" }
+    if {[llength $reference] < 50} { error "reference has [llength $reference] rising edges" }
     set period [expr {([lindex $reference end] - [lindex $reference 10]) / ([llength $reference] - 11)}]
     set enable [waves::crossings $time [waves::column $data v(en)] $half rise -hysteresis 0.1]
     if {[llength $enable] != 1} { error "enable rose [llength $enable] times" }

@@ -42,3 +42,41 @@ Three choices set this design apart from a plain delay line:
 Each tap drives the interpolator through a tap driver (B-1 to B9), because the resistors between
 neighbouring taps, wired straight onto the line, close a positive loop around every cell and latch
 the line (see `doc/failures.md`).
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 and Tcl, and the project's sign-off tool
+`signoff`, which judges every figure against the specification. `signoff` is a tool the project
+needs and does not ship; only a run that ends in SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has failed only on items listed in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine (they install Tcl, ngspice and make from the
+distribution where they are missing):
+
+| Command | What it does |
+|---|---|
+| `make run` | The main job: the whole macro at tt from power-down through lock, a one-hit power window and a sweep of 32 hits one bin apart, printing the captured bin of every hit |
+| `make test` | The tests of the project's own measurements, ending with `N passed, N failed` |
+
+Other everyday actions:
+
+| Command | What it does |
+|---|---|
+| `make sim BENCH=trim CORNER=ss_hot` | One bench at one corner |
+| `make signoff` | The whole sign-off, every bench at every corner |
+| `make netlists` | Regenerates the generated netlists and whole-macro decks |
+
+## Ports
+
+| Port | Direction | Supply | Function |
+|---|---|---|---|
+| ref_p, ref_n | in | vdd | 1280 MHz reference, complementary CMOS |
+| hit | in | vddd | A rising edge captures the phase state; keep it low for at least 0.5 ns between hits |
+| en | in | vdd | 1 runs, 0 powers down |
+| trim_T_B | in | vdd | Trim code bit B (0 to 4) of tap T (0 to 31), static; 31 is the slowest |
+| code_T | out | vddd | Captured state of phase T, held until the next hit |
+| captured | out | vddd | Rises once the latches have resolved after a hit, falls with the hit |
+| vdd, vddd, vss | supply | | Analog supply, capture supply (both 1.08 V to 1.32 V), ground |
+
+The bin of a hit is the tap i with code_i = 1 and code_(i+1) = 0, taken circularly. That boundary is
+set by the rising edges of the taps, which are the edges the loop and the trim act on.
