@@ -10,7 +10,7 @@ ven en 0 {vdd}
 vrefp ref_p 0 0
 vrefn ref_n 0 {vdd}
 vctl vctrl 0 {vctl}
-.param vctl=0.42
+.param vctl=0.50
 
 * bias with its loop broken at the replica tail gate
 xbias vctrl vbn vsense en vdd 0 replica_bias
@@ -29,8 +29,8 @@ xcore ref_p ref_n vctrl vbn
 .control
 set num_threads=1
 save vbn vsense
-* sweep the preset, the lock and the slow end of vctrl
-foreach level 0.32 0.42 0.55
+* sweep vctrl over the lock points of ss_hot, tt and ff_cold
+foreach level 0.30 0.50 0.70
   alterparam vctl = $level
   reset
   ac dec 20 1e5 1e11
