@@ -11,8 +11,8 @@ proc main {folder kind} {
     global aperture
     set data [waves::read [file join $folder top.txt]]
     set time [waves::column $data time]
-    set vdd [waves::value_at $time [waves::column $data v(vdd)] 1.5e-9]
-    set vddd [waves::value_at $time [waves::column $data v(vddd)] 1.5e-9]
+    set vdd [waves::value_at $time [waves::column $data v(avdd)] 1.5e-9]
+    set vddd [waves::value_at $time [waves::column $data v(dvdd)] 1.5e-9]
 
     # find the hits and the expected count
     set hits [waves::crossings $time [waves::column $data v(hit)] [expr {$vddd / 2}] rise -hysteresis 0.1]

@@ -26,9 +26,11 @@ foreach cell {costap core delay_cell interpolator replica_bias pfd charge_pump s
 }
 puts ""
 
+# The macro's supply nets must not be named like the vdd and vddd parameters: ngspice's parameter
+# pass takes those names on the macro's long instance line as parameters and leaves the macro unpowered.
 puts "* supplies ramp up from zero with en low"
-puts "vdd vdd 0 pwl(0 0 1n {vdd})"
-puts "vddd vddd 0 pwl(0 0 1n {vddd})"
+puts "vdd avdd 0 pwl(0 0 1n {vdd})"
+puts "vddd dvdd 0 pwl(0 0 1n {vddd})"
 puts ""
 
 puts "* reference through 50 ohm, 30 ps edges"
@@ -81,7 +83,7 @@ for {set i 0} {$i < [llength $trims]} {incr i 20} {
 }
 puts "+ [join [lrange $codes 0 15] { }]"
 puts "+ [join [lrange $codes 16 end] { }]"
-puts "+ captured vdd vddd 0 costap"
+puts "+ captured avdd dvdd 0 costap"
 puts ""
 
 puts "* readout loads, estimates"
@@ -108,7 +110,7 @@ if {$kind eq "standby"} {
     puts ".end"
     exit 0
 }
-set saves {v(vdd) v(vddd) v(hit) v(en) v(captured) v(xtop.vctrl)}
+set saves {v(avdd) v(dvdd) v(hit) v(en) v(captured) v(xtop.vctrl)}
 for {set t 0} {$t < 32} {incr t} { lappend saves v(code_$t) v(xtop.tap$t) v(xtop.clk$t) }
 puts "save i(vdd) i(vddd)"
 for {set i 0} {$i < [llength $saves]} {incr i 8} {
@@ -118,7 +120,7 @@ puts "tran 10p $stop 0 10p uic"
 if {$kind eq "top_sweep"} {
     puts ""
     puts "* supply power over the 8-cycle window with its one hit"
-    puts "let power = -(v(vdd) * i(vdd) + v(vddd) * i(vddd))"
+    puts "let power = -(v(avdd) * i(vdd) + v(dvdd) * i(vddd))"
     puts "meas tran window_w avg power from=28.325n to=34.575n"
     puts "let active = window_w * 1e3"
     puts "echo \"active_mw = \$&active\""

@@ -102,3 +102,12 @@ Fix: a fast dynamic flop clocked straight from fb.
 ## The first comparisons overshot and tripped the lock-loss detector
 
 With the bias loop's lag added, the loop gain was too high. Fix: 27 uA of pump current into 150 fF.
+
+## The whole-macro benches left the macro unpowered
+
+In the first whole-macro runs every node inside the macro sat at 0 V and the supply current was
+exactly zero. The supply nets at the macro's instance were named vdd and vddd, like the corner
+parameters, and ngspice's parameter pass took those names on the long instance line as parameters,
+which left the macro's supply ports on new floating nets.
+
+Fix: the whole-macro benches feed the macro from nets named avdd and dvdd.
