@@ -100,11 +100,4 @@ proc main {folder} {
     figure supply_ps_per_mv [expr {abs(([lindex $positions 1] - [lindex $positions 0]) * 1e12 / $rise)}]
 }
 
-if {![info exists ::env(SIGNOFF_DIR)]} {
-    puts stderr "line_post: SIGNOFF_DIR is not set"
-    exit 2
-}
-if {[catch {main $::env(SIGNOFF_DIR)} message]} {
-    puts stderr "line_post: $message"
-    exit 1
-}
+waves::post line_post main

@@ -51,11 +51,4 @@ proc main {folder} {
     puts "settle_ns = [format %.4g [expr {max($bias, $replica, $buffer) * 1e9}]]"
 }
 
-if {![info exists ::env(SIGNOFF_DIR)]} {
-    puts stderr "startup_post: SIGNOFF_DIR is not set"
-    exit 2
-}
-if {[catch {main $::env(SIGNOFF_DIR)} message]} {
-    puts stderr "startup_post: $message"
-    exit 1
-}
+waves::post startup_post main

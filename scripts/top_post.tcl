@@ -102,11 +102,4 @@ if {$kind ni {top sweep}} {
     puts stderr "usage: top_post.tcl top|sweep"
     exit 2
 }
-if {![info exists ::env(SIGNOFF_DIR)]} {
-    puts stderr "top_post: SIGNOFF_DIR is not set"
-    exit 2
-}
-if {[catch {main $::env(SIGNOFF_DIR) $kind} message]} {
-    puts stderr "top_post: $message"
-    exit 1
-}
+waves::post top_post main $kind

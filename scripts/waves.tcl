@@ -335,3 +335,15 @@ proc waves::value_at {time values t} {
     }
     return [expr {$v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1)}]
 }
+
+# Run a bench's figure procedure on its run folder, failing loudly
+proc waves::post {name main args} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "$name: SIGNOFF_DIR is not set"
+        exit 2
+    }
+    if {[catch {$main $::env(SIGNOFF_DIR) {*}$args} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}

@@ -51,3 +51,14 @@ proc folder {name} {
     file mkdir $path
     return $path
 }
+
+# Run a post script on a folder and collect the figures it prints
+proc run_post {script folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set output [exec tclsh [file join $test::root scripts $script] 2>@1]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return $figures
+}

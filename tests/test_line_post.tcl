@@ -50,13 +50,7 @@ proc record {path {drop ""}} {
 
 # Run the post script on a folder and collect its figures
 proc post {folder} {
-    set ::env(SIGNOFF_DIR) $folder
-    set output [exec tclsh [file join $test::root scripts line_post.tcl] 2>@1]
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return $figures
+    return [run_post line_post.tcl $folder]
 }
 
 set folder [folder good]

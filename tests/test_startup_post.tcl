@@ -25,13 +25,7 @@ proc record {path replica_at toggle_at} {
 
 # Run the post script on a folder and collect its figures
 proc post {folder} {
-    set ::env(SIGNOFF_DIR) $folder
-    set output [exec tclsh [file join $test::root scripts startup_post.tcl] 2>@1]
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return $figures
+    return [run_post startup_post.tcl $folder]
 }
 
 # Take the buffer as the slowest part
