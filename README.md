@@ -80,3 +80,57 @@ Other everyday actions:
 
 The bin of a hit is the tap i with code_i = 1 and code_(i+1) = 0, taken circularly. That boundary is
 set by the rising edges of the taps, which are the edges the loop and the trim act on.
+
+## Results
+
+Figures are from the schematic with estimated wire loads (no block is drawn yet), from one whole
+`signoff run signoff/costap.toml` through `.ci/run` on a clean clone of this work; CPU times are from
+the same run. Rows that are not met are listed, with what was
+measured, in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| span, line span less T, ps | 4 | 2.85 | 43.2 (not locked) | 7.0 | 7.7 |
+| relock, cycles | 96 | 33 | not locked | not locked | not locked |
+| startup, ns | 12.5 | replica off by 63 mV at 16 ns | 13.9 | off by 34 mV | off by 38 mV |
+| bias_phase_margin, deg (vctrl 0.30/0.50/0.70 V) | 45 | 134 / 84 / 76 | 87 / 76 / 36 | 92 / 80 / 58 | none / 87 / 81 |
+| capture_sigma, ps (30 samples) | 2.5 | 1.93 | | | |
+| powerdown_current at 85 C, uA | 5 | 51.3 | 43.7 | 43.7 | 63.2 |
+| supply_sensitivity (stretch), ps/mV | 0.2 | 0.00003 | | | |
+| function_sweep, wrong hits of 32 | 0 | FUNCTION_SWEEP | | | |
+| active_power, mW | 13 | ACTIVE_POWER | | | |
+| function, wrong hits of 8 | 0 | FUNCTION_TT | FUNCTION_SSC | FUNCTION_SSH | FUNCTION_FF |
+| trim rows | | not built | | | |
+
+## Benches and CPU time
+
+| Bench | Circuit and stimulus | CPU time at tt |
+|---|---|---|
+| line | core, bias, detector, pump, start-up, buffers 0 and 32 into latch inputs, input-stage loads on every other output; power-up with en low, enable, lock, 10 mV supply step | about 10 CPU-min |
+| startup | the same circuit for 16 ns from enable | about 3 CPU-min |
+| bias | replica-bias loop broken at the replica tail gate, with the line's tails as load | under 0.5 CPU-min |
+| latch | one capture latch driven through a restoring inverter, capture point by bisection, rising and falling D | about 45 CPU-s a sample |
+| top | whole macro from power-up, lock, 8 hits spread over the fractions of a bin | about 20 CPU-min |
+| top_sweep | whole macro, lock, one-hit power window, 32 hits one bin apart | about 25 CPU-min |
+| standby | whole macro with en low | about 3 CPU-min |
+
+## Open work
+
+The real-number model, its agreement run, the code-density trim search with its bench, reset test
+and flow, the drawn core, the hit-sweep make target, the datasheet and the four planted faults are
+not built yet. `signoff/pending` lists them with every unmet row.
+
+The loop locks at tt, where the whole macro captures its hits. At the other corners the pump's static
+offset, which is trimmed at tt, and the bias amplifier's lag during acquisition keep the loop from
+settling within 4 ps; these are the next design steps.
+
+## Project layout
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit a block; `cells/gen/` generates the interpolator, core and top level |
+| `benches/` | ngspice decks; `benches/gen/` generates the loop and whole-macro decks |
+| `scripts/` | The project's own measurements in Tcl (edges, span, relock, start-up, capture decoding, trim figures, latch bisection) |
+| `tests/` | Tests of those measurements, run by `tclsh tests/run.tcl` |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review table and design failure notes |
