@@ -97,9 +97,9 @@ measured, in `signoff/pending`.
 | capture_sigma, ps (30 samples) | 2.5 | 1.93 | | | |
 | powerdown_current at 85 C, uA | 5 | 51.3 | 43.7 | 43.7 | 63.2 |
 | supply_sensitivity (stretch), ps/mV | 0.2 | 0.00003 | | | |
-| function_sweep, wrong hits of 32 | 0 | FUNCTION_SWEEP | | | |
-| active_power, mW | 13 | ACTIVE_POWER | | | |
-| function, wrong hits of 8 | 0 | FUNCTION_TT | FUNCTION_SSC | FUNCTION_SSH | FUNCTION_FF |
+| function_sweep, wrong hits of 32 | 0 | not measured, over 30 min | | | |
+| active_power, mW | 13 | not measured, over 30 min | | | |
+| function, wrong hits of 8 | 0 | not measured, over 30 min | not measured | not measured | not measured |
 | trim rows | | not built | | | |
 
 ## Benches and CPU time
@@ -110,8 +110,8 @@ measured, in `signoff/pending`.
 | startup | the same circuit for 16 ns from enable | about 3 CPU-min |
 | bias | replica-bias loop broken at the replica tail gate, with the line's tails as load | under 0.5 CPU-min |
 | latch | one capture latch driven through a restoring inverter, capture point by bisection, rising and falling D | about 45 CPU-s a sample |
-| top | whole macro from power-up, lock, 8 hits spread over the fractions of a bin | about 20 CPU-min |
-| top_sweep | whole macro, lock, one-hit power window, 32 hits one bin apart | about 25 CPU-min |
+| top | whole macro from power-up, lock, 8 hits spread over the fractions of a bin | over 30 CPU-min, stopped by its limit |
+| top_sweep | whole macro, lock, one-hit power window, 32 hits one bin apart | over 30 CPU-min, stopped by its limit |
 | standby | whole macro with en low | about 3 CPU-min |
 
 ## Open work
@@ -120,7 +120,8 @@ The real-number model, its agreement run, the code-density trim search with its 
 and flow, the drawn core, the hit-sweep make target, the datasheet and the four planted faults are
 not built yet. `signoff/pending` lists them with every unmet row.
 
-The loop locks at tt, where the whole macro captures its hits. At the other corners the pump's static
+The loop locks at tt. The whole-macro runs do not finish within their 30-minute limit yet, so the
+captured bins are not judged. At the other corners the pump's static
 offset, which is trimmed at tt, and the bias amplifier's lag during acquisition keep the loop from
 settling within 4 ps; these are the next design steps.
 
