@@ -32,22 +32,10 @@ cw_dmid d_mid 0 2f
 cw_d d 0 4f
 
 * clock path, a branch driver of the hit tree and one of its eleven leaves
-xbr_n0 hit_b hit 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xbr_n1 hit_b hit 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xbr_n2 hit_b hit 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xbr_n3 hit_b hit 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xbr_p0 hit_b hit vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xbr_p1 hit_b hit vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xbr_p2 hit_b hit vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xbr_p3 hit_b hit vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xlf_n0 clk hit_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xlf_n1 clk hit_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xlf_n2 clk hit_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xlf_n3 clk hit_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xlf_p0 clk hit_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlf_p1 clk hit_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlf_p2 clk hit_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xlf_p3 clk hit_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xbr_n hit_b hit 0 0 sg13_lv_nmos w=8u l=0.13u ng=1 m=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xbr_p hit_b hit vddd vddd sg13_lv_pmos w=16u l=0.13u ng=1 m=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+xlf_n clk hit_b 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xlf_p clk hit_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 cw_hitb hit_b 0 12f
 cw_clk clk 0 3f
 
@@ -87,6 +75,7 @@ echo "latch_q = $&q_end"
 echo "latch_t_d = $&t_d"
 echo "latch_t_hit = $&t_hit"
 echo "latch_slope = $&slope_mv_ps"
+rusage time
 .endc
 
 .end

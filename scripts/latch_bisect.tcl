@@ -2,10 +2,12 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bisect.tcl]
+source [file join $root scripts cputime.tcl]
 
 namespace eval latch {
     variable deck [file join $::root benches latch.sp]
     variable runs 0
+    variable cpu 0.0
     variable offsets
     array set offsets {}
 }
@@ -58,6 +60,13 @@ proc latch::write_spiceinit {dir} {
     close $channel
 }
 
+# Add the CPU time of one simulation log to the running total
+proc latch::count_cpu {log} {
+    variable cpu
+    set cpu [expr {$cpu + [cputime::analysis_seconds $log]}]
+    return $cpu
+}
+
 # Read a settled output as 0 or 1, within 10% of a rail
 proc latch::classify {q rail} {
     if {![latch::is_number $q] || ![latch::is_number $rail] || $rail <= 0} {
@@ -108,6 +117,7 @@ proc latch::decide {rising skew} {
         }
     }
 
+    latch::count_cpu $run_log
     set rail [latch::figure $log latch_rail]
     set q [latch::figure $log latch_q]
     set t_d [latch::figure $log latch_t_d]
@@ -163,6 +173,7 @@ proc latch::main {argv} {
     set fall [latch::capture 0 -100.0 300.0]
     puts [format "capture_ps = %.3f" $rise]
     puts [format "capture_fall_ps = %.3f" $fall]
+    puts [format "latch: %d simulations, %.1f CPU-s" $latch::runs $latch::cpu]
 }
 
 # Run only when called as a script, so that tests can load the procedures

@@ -81,4 +81,13 @@ check latch.deck.replace {latch::replace_line $deck {^\.param\s+skew\s*=} ".para
 check_error latch.deck.missing {latch::replace_line $deck {^\.param\s+width\s*=} ""} "*0 lines*"
 check_error latch.deck.doubled {latch::replace_line "$deck.param skew=1\n" {^\.param\s+skew\s*=} ""} "*2 lines*"
 
+# Sum the CPU time of the simulation logs, and refuse a log without it
+set cases [file join $test::root tests cases]
+set latch::cpu 0.0
+latch::count_cpu [file join $cases rusage.log]
+check_close latch.cpu.two_logs {latch::count_cpu [file join $cases rusage.log]} 1624.5 1e-9
+set bare [test::scratch_file latch_bare.log "latch_q = 1.2\n"]
+check_error latch.cpu.missing {latch::count_cpu $bare} "*has no total analysis time"
+check_close latch.cpu.kept_after_error {set latch::cpu} 1624.5 1e-9
+
 test::finish
