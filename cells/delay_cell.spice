@@ -44,3 +44,27 @@ xtail tail vbn vss vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=1
 cwn outn vss 3f
 cwp outp vss 3f
 .ends tap_driver
+
+* The last driver carries 6 units and has no later neighbour. At full size it swings wide and
+* fast and holds back the driver before it by 24 ps. At an eighth of the loads and tail the
+* phases up to ph32 stay within 0.6 ps of a straight line in the open-loop runs at tt.
+.subckt end_driver inp inn outp outn vctrl vbn vdd vss
+
+* symmetric loads, an eighth of the tap driver
+xln_d outn outn vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xln_c outn vctrl vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xlp_d outp outp vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xlp_c outp vctrl vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+* input pair
+xin_p outn inp tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xin_n outp inn tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2 um: the same input load on t10 as a full driver
+
+* tail
+xtail tail vbn vss vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire estimates
+cwn outn vss 3f
+cwp outp vss 3f
+.ends end_driver

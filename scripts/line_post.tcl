@@ -4,10 +4,46 @@ source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] span.tcl]
 source [file join [file dirname [info script]] relock.tcl]
 source [file join [file dirname [info script]] window.tcl]
+source [file join [file dirname [info script]] cputime.tcl]
 
 # Print one figure
 proc figure {name value} {
     puts "$name = [format %.6g $value]"
+}
+
+# Give the mean of a list of samples, failing on a missing one
+proc mean {name samples} {
+    set sum 0.0
+    foreach value $samples {
+        if {$value eq "none"} { error "$name: a locked cycle has no edge" }
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $samples]}]
+}
+
+# Give the delay from each reference edge to the next edge of a node, averaged over count cycles
+proc position {reference edges from period count} {
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [waves::next_after $reference [expr {$from + $k * $period}]]
+        lappend samples [expr {[waves::next_after $edges $edge] - $edge}]
+    }
+    set average [expr {[tcl::mathop::+ {*}$samples] / $count}]
+    foreach value $samples {
+        if {abs($value - $average) > 0.05 * $period} {
+            error "bin 24 moves by [format %.1f [expr {($value - $average) * 1e12}]] ps within $count locked cycles"
+        }
+    }
+    return $average
+}
+
+# Give how far a node's edges move against the reference between two windows of 4 cycles
+proc shift {reference edges windows period} {
+    lassign $windows first second
+    set shift [expr {[position $reference $edges $second $period 4] - [position $reference $edges $first $period 4]}]
+    if {$shift > $period / 2} { set shift [expr {$shift - $period}] }
+    if {$shift < -$period / 2} { set shift [expr {$shift + $period}] }
+    return $shift
 }
 
 proc main {folder} {
@@ -27,11 +63,16 @@ proc main {folder} {
     puts "period_ps = [format %.3f [expr {$period * 1e12}]]"
 
     # collect differential edges of the phases and the taps
-    foreach name {ph0 ph4 ph8 ph12 ph16 ph20 ph24 ph28 ph32 t0 t1 t2 t3 t4 t5 t6 t7 t8} {
+    set phases {}
+    for {set p 0} {$p <= 32} {incr p} { lappend phases ph$p }
+    foreach name [concat $phases {t0 t1 t2 t3 t4 t5 t6 t7 t8}] {
         set edges($name) [waves::crossings $time [waves::column $data $name] 0 rise -hysteresis 0.05]
     }
-    foreach name {tap0 tap32} {
-        set edges($name) [waves::crossings $time [waves::column $data v($name)] $half rise -hysteresis 0.1]
+
+    # take the buffer outputs at the latches' threshold, half the capture supply
+    set threshold [expr {[waves::value_at $time [waves::column $data v(vddd)] 1.5e-9] / 2}]
+    foreach name {tap0 tap24 tap32} {
+        set edges($name) [waves::crossings $time [waves::column $data v($name)] $threshold rise -hysteresis 0.1]
     }
 
     # find the supply step, which ends the relock record
@@ -63,41 +104,72 @@ proc main {folder} {
     figure span_error_ps [expr {abs($settled)}]
     figure relock_cycles $relock
 
-    # report the taps and the interpolator ends, last 8 cycles before the step
+    # time each tap to its phase, last 8 cycles before the step
+    set late [expr {$start + ($cycles - 8) * $period}]
+    set short [expr {0.5 * $period}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set delays [span::per_cycle $edges(t$k) [list $edges(ph[expr {4 * $k}])] $late $period 8 $short]
+        figure tap_delay_${k}_ps [expr {[mean "tap $k" $delays] * 1e12}]
+    }
+
+    # report the line and the interpolator ends
     set taps {}
     foreach name {t1 t2 t3 t4 t5 t6 t7 t8} { lappend taps $edges($name) }
-    set phases {}
-    foreach name {ph4 ph8 ph12 ph16 ph20 ph24 ph28 ph32} { lappend phases $edges($name) }
-    set late [expr {$start + ($cycles - 8) * $period}]
-    set line [span::per_cycle $edges(t0) $taps $late $period 8 $limit]
-    set interpolated [span::per_cycle $edges(ph0) $phases $late $period 8 $limit]
-    foreach {name samples} [list t8_t0_ps $line ph32_ph0_ps $interpolated] {
+    figure t8_t0_ps [expr {[mean t8_t0 [span::per_cycle $edges(t0) $taps $late $period 8 $limit]] * 1e12}]
+    set chain {}
+    foreach name {ph4 ph8 ph12 ph16 ph20 ph24 ph28 ph32} { lappend chain $edges($name) }
+    figure ph32_ph0_ps [expr {[mean ph32_ph0 [span::per_cycle $edges(ph0) $chain $late $period 8 $limit]] * 1e12}]
+
+    # place every phase against i T/32 from ph0, averaged over the same cycles
+    set chain {}
+    foreach name [lrange $phases 1 end] { lappend chain $edges($name) }
+    set offsets [span::offsets $edges(ph0) $chain $late $period 8 $short]
+    set worst 0.0
+    set positions {0.0}
+    set report {0.00}
+    for {set i 1} {$i <= 32} {incr i} {
         set sum 0.0
-        foreach value $samples {
-            if {$value eq "none"} { error "$name: a locked cycle has no edge" }
-            set sum [expr {$sum + $value}]
-        }
-        figure $name [expr {$sum / 8 * 1e12}]
+        foreach cycle $offsets { set sum [expr {$sum + [lindex $cycle $i-1]}] }
+        set position [expr {$sum / 8}]
+        lappend positions $position
+        set error [expr {($position - $i * $period / 32) * 1e12}]
+        lappend report [format %.2f $error]
+        if {abs($error) > abs($worst)} { set worst $error }
     }
+    set bins {}
+    for {set i 1} {$i <= 32} {incr i} {
+        lappend bins [format %.2f [expr {([lindex $positions $i] - [lindex $positions $i-1]) * 1e12}]]
+    }
+    puts "phase error ph0 to ph32 in ps: [join $report { }]"
+    puts "bin widths at the interpolator in ps: [join $bins { }]"
+    figure phase_error_max_ps [expr {abs($worst)}]
+
+    # place them against a straight line from ph0 to ph32, which leaves out the loop's span error
+    set span [lindex $positions end]
+    set straight 0.0
+    for {set i 1} {$i < 32} {incr i} {
+        set error [expr {([lindex $positions $i] - $i * $span / 32) * 1e12}]
+        if {abs($error) > abs($straight)} { set straight $error }
+    }
+    figure phase_linearity_ps [expr {abs($straight)}]
 
     # time the replica amplifier comes out of saturation
     set offset [waves::difference [waves::column $data vrep] [waves::column $data v(vctrl)]]
     set linear [window::settle $time $offset -0.02 0.02 $start]
     figure replica_linear_ns [expr {$linear * 1e9}]
 
-    # shift of phase 24 against the reference per millivolt of supply
-    set positions {}
-    foreach from [list [expr {$step - 6 * $period}] [expr {[lindex $time end] - 6 * $period}]] {
-        set sum 0.0
-        for {set k 0} {$k < 4} {incr k} {
-            set edge [waves::next_after $reference [expr {$from + $k * $period}]]
-            set sum [expr {$sum + [waves::next_after $edges(ph24) $edge] - $edge}]
-        }
-        lappend positions [expr {$sum / 4}]
-    }
+    # shift of bin 24 at its buffer output against the reference per millivolt of supply
     set rise [expr {([lindex $supply end] - $vdd) * 1000}]
     if {$rise < 5} { error "supply step of $rise mV is too small" }
-    figure supply_ps_per_mv [expr {abs(([lindex $positions 1] - [lindex $positions 0]) * 1e12 / $rise)}]
+    set windows [list [expr {$step - 6 * $period}] [expr {[lindex $time end] - 6 * $period}]]
+    figure supply_ps_per_mv [expr {abs([shift $reference $edges(tap24) $windows $period] * 1e12 / $rise)}]
+
+    # show the part ahead of the buffer
+    set ahead [expr {[shift $reference $edges(ph24) $windows $period] * 1e12 / $rise}]
+    puts "bin 24 at the interpolator output: [format %.4f $ahead] ps/mV"
+
+    # report the simulator's CPU time
+    figure cpu_s [cputime::analysis_seconds [file join $folder run.log]]
 }
 
 waves::post line_post main

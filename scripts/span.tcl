@@ -49,3 +49,37 @@ proc span::per_cycle {first chain start period count limit} {
     }
     return $result
 }
+
+# Give the offsets of every node's edge from the first-node edge, one list a cycle after start
+#
+# Each node takes its first edge after the previous node's, as in follow. A cycle with no
+# first-node edge, or one that cannot be followed to the end, is an error: callers use this only
+# on cycles where the line is locked.
+proc span::offsets {first chain start period count limit} {
+    set result {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set low [expr {$start + $cycle * $period}]
+        set high [expr {$low + $period}]
+        set found {}
+        foreach edge $first {
+            if {$edge >= $low && $edge < $high} { lappend found $edge }
+        }
+        if {[llength $found] != 1} {
+            error "cycle $cycle: [llength $found] edges on the first node"
+        }
+        set origin [lindex $found 0]
+        set time $origin
+        set offsets {}
+        set index 1
+        foreach edges $chain {
+            if {[catch {waves::next_after $edges $time} next] || $next - $time > $limit} {
+                error "cycle $cycle: node $index of the chain has no edge within [format %.1f [expr {$limit * 1e12}]] ps"
+            }
+            lappend offsets [expr {$next - $origin}]
+            set time $next
+            incr index
+        }
+        lappend result $offsets
+    }
+    return $result
+}

@@ -50,4 +50,19 @@ check_error span.follow.long_segment {span::follow [lindex $first 0] $chain 400e
 set doubled [lsort -real [concat $first [list [expr {[lindex $first 1] + 100e-12}]]]]
 check_error span.per_cycle.double_edge {span::per_cycle $doubled [list [edges 100e-12 10]] 1e-9 $period 4 400e-12} "cycle 1: 2 edges*"
 
+# Give each node's offset from the first edge, cycle by cycle
+set chain [list [edges 20e-12 10] [edges 55e-12 10] [edges 110e-12 10]]
+set offsets [span::offsets $first $chain 1e-9 $period 3 400e-12]
+check span.offsets.count {llength $offsets} 3
+check_list span.offsets.values {lmap x [lindex $offsets 1] {expr {$x * 1e12}}} {20.0 55.0 110.0} 0.01
+
+# Keep a node that comes out of order at its own edge, one period on
+set chain [list [edges 60e-12 10] [edges 30e-12 10]]
+check_list span.offsets.wrap {lmap x [lindex [span::offsets $first $chain 1e-9 $period 2 800e-12] 0] {expr {$x * 1e12}}} {60.0 811.25} 0.01
+
+# Refuse a dead node, a missing first edge and a segment over the limit
+check_error span.offsets.dead_node {span::offsets $first [list [edges 20e-12 10] {}] 1e-9 $period 2 400e-12} "cycle 0: node 2 of the chain has no edge*"
+check_error span.offsets.no_first {span::offsets [lrange $first 1 end] [list [edges 20e-12 10]] 1e-9 $period 2 400e-12} "cycle 0: 0 edges*"
+check_error span.offsets.long_segment {span::offsets $first [list [edges 500e-12 10]] 1e-9 $period 2 400e-12} "cycle 0: node 1 *within 400.0 ps"
+
 test::finish
