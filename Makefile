@@ -4,7 +4,7 @@ CONFIG ?= signoff/costap.toml
 BENCH ?= top
 CORNER ?= tt
 
-.PHONY: all setup test sim run signoff netlists
+.PHONY: all setup test sim run signoff netlists plots
 
 all: test
 
@@ -18,7 +18,9 @@ sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 run: setup
-	signoff sim $(CONFIG) top_sweep --corner tt --samples 0
+	@echo "run: the whole macro at tt (about 3200 MOS) from power-down through lock, a one-hit power"
+	@echo "run: window and 32 hits one bin apart; it takes about 20 CPU-minutes on one core"
+	signoff sim $(CONFIG) top_sweep --corner tt --samples 0 --out build/run
 
 signoff: setup
 	signoff run $(CONFIG)
@@ -32,3 +34,6 @@ netlists:
 	tclsh benches/gen/top.tcl standby > benches/standby.sp
 	tclsh benches/gen/line.tcl line > benches/line.sp
 	tclsh benches/gen/line.tcl startup > benches/startup.sp
+
+plots:
+	tclsh scripts/plot_bins.tcl build/run/spec/top_sweep/tt/run.log doc/bin_widths.png

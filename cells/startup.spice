@@ -17,7 +17,15 @@ xdum_n vss ref vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4
 
 * lock-loss detector: up still high half a period after a reference edge
 * (not "two reference edges without a feedback edge": 1 ps of jitter around a locked edge trips that)
-xlost lost lostb refb up en vdd vss sg13g2_dfrbp_1
+* The falling reference edge comes only 0.4 T after the rising one, because the tap buffer's output
+* is high for about 310 ps, and the detector's up pulse at lock lasts about 190 ps. Sampled on that
+* edge, up was caught still high in some locked cycles, so the sample is delayed by about 100 ps.
+xdly_a refd refb vdd vss sg13g2_inv_1
+xdly_r refd refr vss rppd w=0.5u l=40u b=0
+* 40 um: 21 kohm into 5 fF, about 100 ps with the two inverters
+xdly_c refr vss cap_cmim w=1.8u l=1.8u
+xdly_b refbl refr vdd vss sg13g2_inv_1
+xlost lost lostb refbl up en vdd vss sg13g2_dfrbp_1
 
 * Count feedback edges. The pump is enabled after 2, while the preset still holds vctrl against
 * its enable transient, the preset is released after 4 and the detector armed after 8.
@@ -84,4 +92,5 @@ cw_sqb sqb vss 0.5f
 cw_en_ref en_ref vss 2f
 cw_en_fb en_fb vss 2f
 cw_pump pump_en vss 3f
+cw_refbl refbl vss 1f
 .ends startup

@@ -71,3 +71,47 @@ proc capture::latency {positions captured aperture count} {
     if {$best eq ""} { return [list {} [llength $offsets]] }
     return [list $best $fewest]
 }
+
+# Give the width of every bin as the latches see it, for one hit
+#
+# Latch i decides bin boundary i when its clock edge meets the rising edge of tap i, so the boundary
+# lies at that tap edge less the latch's clock delay against latch 0. Tap i's edge is the one
+# nearest i/count of a period after tap 0's edge that is nearest latch 0's clock. The last bin ends
+# at tap 0's next rising edge. Returns the widths in seconds, bin 0 first.
+proc capture::bin_widths {clocks rises} {
+    set count [llength $clocks]
+    if {$count < 2 || [llength $rises] != $count} {
+        error "bin widths need as many tap edge lists as latch clocks, at least 2"
+    }
+    set zero [lindex $clocks 0]
+    set first [capture::nearest [lindex $rises 0] $zero 0]
+    set next {}
+    foreach edge [lindex $rises 0] { if {$edge > $first && $next eq ""} { set next $edge } }
+    if {$next eq ""} { error "tap 0 has no rising edge after the one at $first" }
+    set period [expr {$next - $first}]
+    set boundaries {}
+    for {set i 0} {$i < $count} {incr i} {
+        set ideal [expr {$first + $i * $period / $count}]
+        set edge [capture::nearest [lindex $rises $i] $ideal $i]
+        if {abs($edge - $ideal) > $period / 4} {
+            error "tap $i rises [format %.1f [expr {($edge - $ideal) * 1e12}]] ps from its place"
+        }
+        lappend boundaries [expr {$edge - ([lindex $clocks $i] - $zero)}]
+    }
+    lappend boundaries [expr {[lindex $boundaries 0] + $period}]
+    set widths {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend widths [expr {[lindex $boundaries $i+1] - [lindex $boundaries $i]}]
+    }
+    return $widths
+}
+
+# Pick the edge of a list nearest a time
+proc capture::nearest {edges time tap} {
+    if {[llength $edges] == 0} { error "tap $tap has no rising edge" }
+    set best [lindex $edges 0]
+    foreach edge $edges {
+        if {abs($edge - $time) < abs($best - $time)} { set best $edge }
+    }
+    return $best
+}

@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] decode.tcl]
 source [file join [file dirname [info script]] capture.tcl]
+source [file join [file dirname [info script]] cputime.tcl]
 
 # Either bin on an edge is right within a quarter bin of the edge
 set aperture 0.25
@@ -38,6 +39,7 @@ proc main {folder kind} {
     # place every hit among the taps and read its code
     set positions {}
     set bins {}
+    set widths {}
     set slowest 0.0
     set index 0
     foreach hit $hits {
@@ -52,8 +54,8 @@ proc main {folder kind} {
 
         # sample the held code just before the next hit
         set until [expr {$index + 1 < [llength $hits] ? [lindex $hits [expr {$index + 1}]] : [lindex $time end]}]
-        set sample [expr {$until - 0.1e-9}]
-        if {$sample - $hit < 0.8e-9} { error "hit $index: only [format %.2f [expr {($sample - $hit) * 1e9}]] ns to read the code" }
+        set sample [expr {$until - 0.05e-9}]
+        if {$sample - $hit < 0.6e-9} { error "hit $index: only [format %.2f [expr {($sample - $hit) * 1e9}]] ns to read the code" }
         set voltages {}
         foreach code $codes { lappend voltages [waves::value_at $time $code $sample] }
         if {[catch {decode::bits $voltages [expr {$vddd / 2}] [expr {0.1 * $vddd}]} bits]} {
@@ -75,6 +77,7 @@ proc main {folder kind} {
         }
         lappend positions $position
         lappend bins $got
+        lappend widths [capture::bin_widths $edges $rises]
         puts [format "hit %2d at %8.3f ns: at tap position %6.3f, captured bin %s %s" \
             $index [expr {$hit * 1e9}] $position $got $note]
         incr index
@@ -93,6 +96,25 @@ proc main {folder kind} {
         lassign [capture::latency $positions $bins $aperture 32] latency errors
     }
     if {$latency ne ""} { puts "latency_bins = [format %.3f $latency]" }
+
+    # print every bin's width at the latches, averaged over the hits
+    set narrowest inf
+    set widest 0.0
+    for {set b 0} {$b < 32} {incr b} {
+        set sum 0.0
+        foreach set $widths { set sum [expr {$sum + [lindex $set $b]}] }
+        set width [expr {$sum / [llength $widths] * 1e12}]
+        set narrowest [expr {min($narrowest, $width)}]
+        set widest [expr {max($widest, $width)}]
+        puts "bin_width_${b}_ps = [format %.2f $width]"
+    }
+    puts "bin_width_min_ps = [format %.2f $narrowest]"
+    puts "bin_width_max_ps = [format %.2f $widest]"
+
+    # report the simulator's CPU time per simulated ns
+    set seconds [cputime::analysis_seconds [file join $folder run.log]]
+    puts "cpu_s = [format %.1f $seconds]"
+    puts "cpu_s_per_ns = [format %.2f [expr {$seconds / ([lindex $time end] * 1e9)}]]"
     puts "captured_delay_ps = [format %.1f [expr {$slowest * 1e12}]]"
     puts "bin_errors = $errors"
 }

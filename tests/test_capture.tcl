@@ -66,4 +66,39 @@ set dead [lreplace $rises 11 11 {}]
 check_error capture.position.dead_tap {capture::position $clocks $levels $dead 0.6} "tap 11 has no rising edge after*"
 check_error capture.latency.empty {capture::latency {} {} 0.1 32} "*empty*"
 
+# Measure bin widths at the latches: even taps and equal clocks give 32 equal bins
+lassign [scene [expr {10.5 * $bin}]] clocks levels rises
+set widths [capture::bin_widths $clocks $rises]
+check_list capture.widths.even {set widths} [lrepeat 32 $bin] 1e-15
+
+# Move tap 5 3 ps late: bin 4 widens and bin 5 narrows by 3 ps
+set late $rises
+lset late 5 [lmap edge [lindex $rises 5] {expr {$edge + 3e-12}}]
+set widths [capture::bin_widths $clocks $late]
+check_close capture.widths.late_tap_before {lindex $widths 4} [expr {$bin + 3e-12}] 1e-15
+check_close capture.widths.late_tap_after {lindex $widths 5} [expr {$bin - 3e-12}] 1e-15
+
+# Delay latch 5's clock 3 ps: the latch sees its tap 3 ps early, the opposite sign
+set slow $clocks
+lset slow 5 [expr {[lindex $clocks 5] + 3e-12}]
+set widths [capture::bin_widths $slow $rises]
+check_close capture.widths.late_clock_before {lindex $widths 4} [expr {$bin - 3e-12}] 1e-15
+check_close capture.widths.late_clock_after {lindex $widths 5} [expr {$bin + 3e-12}] 1e-15
+
+# Close the ring: a late tap 31 narrows the last bin, and the widths add up to one period
+set last $rises
+lset last 31 [lmap edge [lindex $rises 31] {expr {$edge + 5e-12}}]
+set widths [capture::bin_widths $clocks $last]
+check_close capture.widths.last_bin {lindex $widths 31} [expr {$bin - 5e-12}] 1e-15
+check_close capture.widths.sum {tcl::mathop::+ {*}$widths} $period 1e-15
+
+# Refuse a tap that never rises, a tap a bin list short and a tap far from its place
+set dead $rises
+lset dead 7 {}
+check_error capture.widths.dead_tap {capture::bin_widths $clocks $dead} "tap 7 has no rising edge"
+check_error capture.widths.short {capture::bin_widths $clocks [lrange $rises 1 end]} "*as many tap edge lists*"
+set far $rises
+lset far 9 [lmap edge [lindex $rises 9] {expr {$edge + 0.3 * $period}}]
+check_error capture.widths.far_tap {capture::bin_widths $clocks $far} "tap 9 rises*from its place"
+
 test::finish

@@ -23,21 +23,35 @@ puts ".subckt costap"
 wrap "+ " $ports
 puts ""
 
+# Read the core's ports from its netlist, so that the dummy outputs follow the core
+proc core_ports {} {
+    set path [file join [file dirname [info script]] .. core.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\.subckt core\s*\n((?:\+[^\n]*\n)+)} $text -> lines]} {
+        error "no port list of core in $path"
+    }
+    return [string map {+ ""} $lines]
+}
+set ports_of_core [core_ports]
+set dummies [llength [lsearch -all -regexp $ports_of_core {^dum[0-9]+p$}]]
+
 puts "* delay line and interpolator"
-set nets {ref_p ref_n vctrl vbn}
-for {set p 0} {$p <= 32} {incr p} { lappend nets ph${p}p ph${p}n }
-for {set d 0} {$d < 6} {incr d} { lappend nets dum${d}p dum${d}n }
-lappend nets vdd vss
+set rails {vdd vdd_line vddb vdd_drive}
+set nets [lmap port $ports_of_core {expr {[dict exists $rails $port] ? [dict get $rails $port] : $port}}]
 puts "xcore"
 wrap "+ " $nets
 puts "+ core"
 puts ""
 
-puts "* bias and loop"
-puts "xbias vctrl vbn vbn en vdd vss replica_bias"
-puts "xpfd tap0 tap32 en_ref en_fb up upb dn dnb vdd vss pfd"
-puts "xpump up upb dn dnb vctrl pump_en vdd vss charge_pump"
-puts "xstart en tap0 tap32 up vctrl vbn en_ref en_fb pump_en vdd vss startup"
+puts "* bias and loop, the detector and start-up fed from taps 0 and 32 through their tees"
+puts "xbias vctrl vbn vbn en vdd_bias vss replica_bias"
+puts "xpfd ref fb en_ref en_fb up upb dn dnb vdd_loop vss pfd"
+puts "xpump up upb dn dnb vctrl pump_en vdd_loop vss charge_pump"
+puts "xstart en ref fb up vctrl vbn en_ref en_fb pump_en vdd_bias vss startup"
+puts "xref_drive ref tee0 vdd_tap vss sg13g2_inv_2"
+puts "xfb_drive fb tee32 vdd_tap vss sg13g2_inv_2"
 puts ""
 
 puts "* tap buffers, buffer 32 takes the code of tap 0"
@@ -45,32 +59,49 @@ for {set t 0} {$t <= 32} {incr t} {
     set code [expr {$t == 32 ? 0 : $t}]
     set trims {}
     for {set b 0} {$b < 5} {incr b} { lappend trims trim_${code}_$b }
-    puts "xbuf$t ph${t}p ph${t}n tap$t en [join $trims { }] vdd vss tap_buffer"
+    puts "xbuf$t ph${t}p ph${t}n tap$t en [join $trims { }] vdd_tap vss tap_buffer"
+}
+puts ""
+
+puts "* one tee on every tap, so that all 33 buffer outputs carry the same load"
+for {set t 0} {$t <= 32} {incr t} {
+    puts "xtee$t tap$t tee$t vdd_tap vss tap_tee"
 }
 puts ""
 
 puts "* input-stage loads on the dummy outputs"
-for {set d 0} {$d < 6} {incr d} {
-    puts "xdum$d dum${d}p dum${d}n en vdd vss tap_input"
+for {set d 0} {$d < $dummies} {incr d} {
+    puts "xdum$d dum${d}p dum${d}n en vdd_dummy vss tap_input"
 }
 puts ""
 
 puts "* hit tree and capture latches"
 set clocks {}
-for {set t 0} {$t < 32} {incr t} { lappend clocks clk$t }
+for {set t 0} {$t <= 32} {incr t} { lappend clocks clk$t }
 puts "xhit hit en vref"
 wrap "+ " $clocks
-puts "+ captured vddd vss hit_tree"
+puts "+ captured vddd_capture vss hit_tree"
 for {set t 0} {$t < 32} {incr t} {
-    puts "xlatch$t tap$t clk$t vref code_$t vddd vss capture_latch"
+    puts "xlatch$t tap$t clk$t vref code_$t vddd_capture vss capture_latch"
 }
-puts "* latch-input dummy on buffer 32, clock held low"
-puts "xlatch_dummy tap32 vss vref code_dummy vddd vss capture_latch"
+puts "* latch-input dummy on buffer 32, clocked with latch 0"
+puts "xlatch_dummy tap32 clk32 vref code_dummy vddd_capture vss capture_latch"
 puts ""
 
-puts "* wire estimates, equal runs from buffers 0 and 32 to the detector"
-puts "cw_tap0 tap0 vss 4f"
-puts "cw_tap32 tap32 vss 4f"
-for {set t 1} {$t < 32} {incr t} { puts "cw_tap$t tap$t vss 2f" }
+puts "* wire estimates, every tap alike, equal runs from the tees of taps 0 and 32 to the detector"
+for {set t 0} {$t <= 32} {incr t} { puts "cw_tap$t tap$t vss 2f" }
+puts "cw_ref ref vss 3f"
+puts "cw_fb fb vss 3f"
 puts "cw_vctrl vctrl vss 10f"
+puts ""
+
+# A supply rail a block group, each joined to its pin by a wire estimate whose current the
+# whole-macro benches read for the power breakdown.
+puts "* supply rails, wire estimates"
+foreach {rail pin} {
+    line vdd drive vdd dummy vdd tap vdd bias vdd loop vdd capture vddd
+} {
+    set net [expr {$pin eq "vdd" ? "vdd_$rail" : "vddd_$rail"}]
+    puts "rsupply_$rail $pin $net 0.1"
+}
 puts ".ends costap"

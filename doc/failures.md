@@ -111,3 +111,99 @@ parameters, and ngspice's parameter pass took those names on the long instance l
 which left the macro's supply ports on new floating nets.
 
 Fix: the whole-macro benches feed the macro from nets named avdd and dvdd.
+
+## Bin 0 came out empty because tap 0 carried the detector
+
+In the first whole-macro run at tt, bin 0 was 0.0 to 0.3 ps wide and bin 31 41 to 46 ps, and taps 1
+to 31 sat 20 to 34 ps early against tap 0. Buffer 0 drove latch 0, the detector's reference input
+and the start-up block on 4 fF of wire, while buffers 1 to 31 drove one latch on 2 fF.
+
+Cause: only buffers 0 and 32 had been made alike. The detector and start-up inputs added about
+5 fF to buffer 0's output, and its slower rising edge moved boundary 0 late against the other 31.
+
+Fix: every one of the 33 buffer outputs carries a latch input, one small tee inverter and the same
+2 fF of wire. The tees on taps 0 and 32 each drive a kit inv_2, which feeds the detector and the
+start-up block; the other 31 tees are dummies.
+
+## One regeneration PMOS a side raised the capture sigma to 2.65 ps
+
+Merging every parallel copy in the capture latch took it from 49 to 26 MOS, but the 30-sample latch
+run at tt gave 2.65 ps of rising capture sigma against 1.97 ps before.
+
+Cause: the regeneration PMOS set the capture point more than any other device (a 2 nm length step
+moved it by 0.5 ps), and one instance a side carries the full fixed length mismatch.
+
+Fix: the regeneration PMOS stay two 1 um instances a side, and every other copy is merged. The
+30-sample run gives 2.10 ps with 28 MOS a latch; four instances a side gave 1.94 ps.
+
+## The old latch did not recover between hits one cycle apart
+
+With a 0.6 ns hit 781 ps after the previous one, the latch clock is low for 180 ps. The integrating
+nodes were released about 70 ps after the clock fell, the previous side was still high at the next
+hit, and the falling capture point moved by 57 ps.
+
+Fix: 2 um precharge devices and a 2 um pull-down in the second clock inverter. The same case now
+moves the capture point by 1.6 ps rising and 3.8 ps falling.
+
+## captured rose before the slowest latch
+
+The old replica latch raised captured 31 ps before the slowest of the 32 latches had resolved in a
+tree-and-latches run at tt. Fix: the replica copies the latch's own output path, followed by two
+inverters. captured now rises 108 ps after the slowest latch at tt and 69 ps at ff_cold.
+
+## Hits near the detector edges pulled the loop
+
+In the whole-macro sweep at tt, with a hit every cycle, vctrl rose by 10 mV while the hits fell near
+the rising edges of taps 0 and 32, and bin 31 as the latches saw it shrank from 18 ps to about
+zero. The latch on tap 0 kicked tap 0's edge at every hit, while the latch-input dummy on tap 32
+had its clock tied low, so the detector saw a phase error that was not in the line.
+
+Fix: the hit tree drives a 33rd leaf, with the latch-input dummy on tap 32 clocked together with
+latch 0, so a hit kicks both detector taps alike. Branches 0 and 1 carry one unused leaf each, so
+all three branches drive twelve leaves.
+
+## vref was still settling during the hits
+
+The latch reference divider is off with en low and vref rests at vddd. With 20 kohm legs and 2 pF
+it settled with a 20 ns time constant after en, so the first hits, 34 ns after en, saw vref about
+100 mV high. Fix: 10 kohm legs, a 10 ns time constant for 30 uA more current.
+
+## ph32 sat 24 ps late behind the last tap driver
+
+At tt the delay from t_k to ph4k was 130 to 133 ps for k = 0 to 6 and 154 ps at k = 8, and the line
+locked 20 ps short. Open-loop runs at a fixed vctrl showed why: the last driver, B9, carried 6
+resistor units and had no later neighbour, so its output swung 0.58 V at 5.7 mV/ps against 0.37 V
+at 2.7 mV/ps for the interior drivers, and through the resistors it held u8 back by 25 ps. One more
+full-size driven group only moved the step one driver outward.
+
+Fix: a driven group of dummy outputs beyond ph32, fed by an end driver at one eighth of the tap
+driver's loads and tail, so that it swings like an interior driver. A quarter-size end driver left
+1.4 ps, the eighth 0.6 ps.
+
+## Buffer 0 ran 2.3 ps ahead of buffer 32
+
+With the ph32 end mended, ph0 had the sharper edge (2.77 mV/ps against 2.57 mV/ps), so buffer 0
+switched earlier and the loop locked short. Fix: a full-size driver B-2 with its own group of dummy
+outputs ahead of ph0. A quarter-size driver there made the next driver 10 ps late. An extra input
+cell D-3 also removes a 1.5 ps alternation of the taps that the full-swing reference caused at
+ss_hot.
+
+## The inner phases of each group bowed late
+
+The tap drivers' edges are not straight ramps, so with equal units the three inner phases of a
+group sat 1.3, 2.4 and 2.0 ps late at tt and up to 0.9 ps late at ss_hot. Fix: the units to the
+early and the late tap differ in length by position, set by the mean of the two corners, while each
+output keeps four units of conductance. The open-loop error is 0.9 ps at tt and 1.3 ps at ss_hot.
+
+## A supply node past the 99th instance node became a parameter
+
+In a scratch run the tap drivers were left unpowered. ngspice 45 reads a node named like a
+parameter (vdd) as that parameter from the 100th node of an instance line on. Fix: the core lists
+its supplies before the phases.
+
+## The lock-loss detector restarted a locked loop
+
+In three of five line runs at tt the loop returned to the preset after it had locked. The tap
+buffer's output is high for only about 310 ps of 781 ps, the detector's up pulse at lock lasts about
+190 ps, and the lock-loss flop sampled up on the falling reference edge, about 30 ps after up fell.
+Fix: the flop samples about 100 ps later, through two inverters and an rppd and MIM delay.
