@@ -36,4 +36,4 @@ netlists:
 	tclsh benches/gen/line.tcl startup > benches/startup.sp
 
 plots:
-	tclsh scripts/plot_bins.tcl build/run/spec/top_sweep/tt/run.log doc/bin_widths.png
+	tclsh scripts/plot_bins.tcl build/run/spec/top_sweep/tt/post.log doc/bin_widths.png "top_sweep at tt, schematic"

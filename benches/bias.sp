@@ -47,5 +47,6 @@ foreach level 0.30 0.50 0.70
   echo "loop_dc_gain_db = $&dc_gain_db"
   echo "phase_margin_deg = $&margin"
 end
+rusage all
 .endc
 .end

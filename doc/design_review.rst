@@ -3,7 +3,10 @@ Design review
 
 The plan of costap was reviewed before design work by reviewers who had no part in it and worked
 concrete cases through it by hand. A second reading of the plan added three cases (S1 to S3), and
-simulation of the first cut added one more (N1). Each finding below names the case that fails, how
+simulation of the first cut added one more (N1). The first cut was then reviewed by reading its
+netlists and benches and by short runs at tt (F1 to F11, of which F1, F2, F3, F10 and F11 are
+repaired here and the rest are listed), and the whole-macro runs that followed found three more
+(W1 to W3). Each finding below names the case that fails, how
 serious it is, what was changed, and the test or run that covers it. "Listed" means the part is not
 built yet and stands in ``signoff/pending``.
 
@@ -122,3 +125,63 @@ built yet and stands in ``signoff/pending``.
      - Each tap drives the interpolator through its own tap driver, a symmetric-load cell on the same
        bias, and the line cells carry only the next cell and a driver.
      - line bench; the architecture change has not had an independent review yet
+   * - F1
+     - The whole macro (3455 MOS) ran at about 35 CPU-s per simulated ns at tt, so top and top_sweep
+       ran past their 30-minute limit and function, function_sweep and active_power were never
+       judged.
+     - blocker
+     - Parallel devices merged in the latch and hit tree (3455 to about 2600 MOS with the added ends
+       and tees), KLU with gear at reltol 1e-3 after a line-bench comparison, hits one cycle apart in
+       the sweep and eleven cycles earlier in top.
+     - ``cpu_s_per_ns`` printed by top and top_sweep; CPU time per bench and corner in the README
+   * - F2
+     - The last tap driver carried 6 units and had no later neighbour, so ph32 sat 24 ps late, the
+       line locked 20 ps short and ph24 sat 15 ps early before trim.
+     - major
+     - A driven group of dummy outputs beyond each end: an eighth-size end driver B10 beyond ph32, a
+       full-size B-2 and an extra input cell D-3 ahead of ph0. t_k to ph4k is 132.0 to 134.4 ps and
+       every phase lies within 2.7 ps of its place at tt.
+     - line bench ``tap_delay_K_ps`` and ``phase_error_max_ps``; the other corners are listed with
+       the loop
+   * - F3
+     - The supply sensitivity was taken at ph24, ahead of the tap buffer whose CMOS delay moves with
+       vdd.
+     - major
+     - Taken at a real buffer 24 (mid-code, latch, tee and 2 fF) against the reference: 0.27 to
+       0.37 ps/mV at tt, above the 0.2 ps/mV stretch figure, nearly all of it from the buffer.
+     - line bench ``supply_ps_per_mv``
+   * - F10
+     - Buffer 0 drove latch 0, the detector and the start-up block on 4 fF while buffers 1 to 31
+       drove one latch on 2 fF, so bin 0 was empty.
+     - blocker
+     - Every buffer output carries a latch input, one tee inverter and 2 fF. The tees of taps 0 and
+       32 drive inv_2 stages into the detector and start-up block.
+     - ``bin_width_K_ps`` in top and top_sweep; function and function_sweep at tt
+   * - F11
+     - The last bin of every interpolator group was 2 to 4 ps narrower, because the drivers' edges
+       are not straight ramps.
+     - major
+     - Unit lengths to the early and late tap differ by position, set by the mean of tt and ss_hot,
+       with four units of conductance on every output. Linearity 1.36 ps at tt in the locked line.
+     - line bench ``phase_linearity_ps`` and its bin widths at the interpolator; bin widths in
+       top_sweep
+   * - W1
+     - With a hit every cycle near the detector edges, the latch on tap 0 kicked tap 0 while the
+       dummy latch on tap 32 was not clocked, so vctrl drifted 10 mV and bin 31 shrank to zero.
+     - blocker
+     - The dummy latch on tap 32 is clocked from a 33rd hit-tree leaf with latch 0, and branches 0
+       and 1 carry an unused leaf each to keep twelve leaves a branch.
+     - top_sweep at tt, with hits one cycle apart across the detector edges
+   * - W2
+     - The lock-loss flop sampled up on the falling reference edge, 0.4 T after the rising edge and
+       only about 30 ps after a locked up pulse ended, so it restarted a locked loop in three of five
+       line runs at tt.
+     - blocker
+     - The flop samples about 100 ps later, through two inverters and an rppd and MIM delay.
+     - line bench relock at tt; top and top_sweep at tt
+   * - W3
+     - With 0.6 ns hits one cycle apart, the old latch's falling capture point moved 57 ps, and
+       captured rose before the slowest latch.
+     - major
+     - 2 um precharge and second-clock pull-down; a replica that copies the latch's output path.
+     - latch bench; captured checked for every hit in top and top_sweep

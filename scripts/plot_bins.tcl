@@ -27,7 +27,7 @@ set ideal [expr {781.25 / 32}]
 set script [open $base.gp w]
 puts $script "set terminal pngcairo size 640,360 font 'sans,10'"
 puts $script "set output '$png'"
-puts $script "set title '$title'"
+puts $script "set title '$title' noenhanced"
 puts $script "set xlabel 'bin'"
 puts $script "set ylabel 'width at the latches (ps)'"
 puts $script "set xrange \[-0.8:31.8\]"

@@ -24,6 +24,17 @@ proc span::follow {start chain limit} {
     return [expr {$time - $start}]
 }
 
+# Give the edges that fall in one cycle after start
+proc span::in_cycle {edges start period cycle} {
+    set low [expr {$start + $cycle * $period}]
+    set high [expr {$low + $period}]
+    set found {}
+    foreach edge $edges {
+        if {$edge >= $low && $edge < $high} { lappend found $edge }
+    }
+    return $found
+}
+
 # Give the chain delay of each first-node edge, one a cycle after start
 #
 # Cycles with no first-node edge, or whose edge cannot be followed to the end of the chain, give
@@ -31,12 +42,7 @@ proc span::follow {start chain limit} {
 proc span::per_cycle {first chain start period count limit} {
     set result {}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
-        set low [expr {$start + $cycle * $period}]
-        set high [expr {$low + $period}]
-        set found {}
-        foreach edge $first {
-            if {$edge >= $low && $edge < $high} { lappend found $edge }
-        }
+        set found [in_cycle $first $start $period $cycle]
         if {[llength $found] == 0} {
             lappend result none
         } elseif {[llength $found] > 1} {
@@ -58,12 +64,7 @@ proc span::per_cycle {first chain start period count limit} {
 proc span::offsets {first chain start period count limit} {
     set result {}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
-        set low [expr {$start + $cycle * $period}]
-        set high [expr {$low + $period}]
-        set found {}
-        foreach edge $first {
-            if {$edge >= $low && $edge < $high} { lappend found $edge }
-        }
+        set found [in_cycle $first $start $period $cycle]
         if {[llength $found] != 1} {
             error "cycle $cycle: [llength $found] edges on the first node"
         }

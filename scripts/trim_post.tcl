@@ -97,8 +97,8 @@ proc trim_post::mean {time values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
-# Give the mean 20-80% rise time of a signal over the rising edges that start within a window
-proc trim_post::rise_time {time values from to what} {
+# Give the lowest and highest value of a signal within a window
+proc trim_post::extremes {time values from to} {
     set low 1e9
     set high -1e9
     foreach t $time value $values {
@@ -107,6 +107,12 @@ proc trim_post::rise_time {time values from to what} {
             set high [expr {max($high, $value)}]
         }
     }
+    return [list $low $high]
+}
+
+# Give the mean 20-80% rise time of a signal over the rising edges that start within a window
+proc trim_post::rise_time {time values from to what} {
+    lassign [extremes $time $values $from $to] low high
     set swing [expr {$high - $low}]
     if {$swing < 0.1} {
         error [format "%s swings only %.3f V" $what $swing]
@@ -210,14 +216,7 @@ proc trim_post::main {folder} {
     figure input_edge_ps [expr {[rise_time $time $input $from $to "ph16"] * 1e12}]
     set output [dict get $data v(out)]
     figure out_edge_ps [expr {[rise_time $time $output $from $to "the output"] * 1e12}]
-    set low 1e9
-    set high -1e9
-    foreach t $time value $output {
-        if {$t >= $from && $t <= $to} {
-            set low [expr {min($low, $value)}]
-            set high [expr {max($high, $value)}]
-        }
-    }
+    lassign [extremes $time $output $from $to] low high
     if {$low > 0.05 * $vdd || $high < 0.95 * $vdd} {
         error [format "the output swings from %.3f to %.3f V, not rail to rail" $low $high]
     }

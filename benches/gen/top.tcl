@@ -14,9 +14,10 @@ if {$kind ni {top top_sweep standby}} {
 
 set period 781.25e-12
 
-# The first sweep hit sits 49 cycles after enable plus the offset that puts it at the centre of
-# bin 0, measured at tt as the delay from the hit pin to the latch clocks against tap 0.
-set sweep_offset 12.7e-12
+# The first sweep hit sits 49 cycles after enable plus an offset that places the hits near the
+# centres of their bins. At tt one latency of 1.88 to 2.03 bins explains the eight hits of top,
+# and with it 12.7 ps put the sweep hits at 0.20 to 0.52 of their bins, so 3 ps more centres them.
+set sweep_offset 15.7e-12
 set sweep_start [expr {2.03e-9 + 49 * $period + $sweep_offset}]
 set titles {
     top {costap whole macro: power-down, enable, lock, 8 hits}
@@ -75,7 +76,7 @@ switch $kind {
         puts "vwindow hit_src hit_mid pwl(0 0 [ns $lone] 0 [ns [expr {$lone + 30e-12}]] {vddd}\
  [ns [expr {$lone + 300e-12}]] {vddd} [ns [expr {$lone + 330e-12}]] 0)"
         puts "vsweep hit_mid 0 pulse(0 {vddd} {sweep_start} 30p 30p 270p [ps $step] 32)"
-        puts "* first sweep hit at the centre of bin 0, from the hit-to-tap-0 delay at tt"
+        puts "* first sweep hit near a bin centre at tt"
         puts ".param sweep_start=[ns $sweep_start]"
         set stop [ns [expr {$sweep_start + 31 * $step + 1.0e-9}]]
     }
@@ -121,6 +122,7 @@ if {$kind eq "standby"} {
     puts "echo \"vdd_down_ua = \$&analog\""
     puts "echo \"vddd_down_ua = \$&capture\""
     puts "echo \"down_ua = \$&down\""
+    puts "rusage all"
     puts ".endc"
     puts ".end"
     exit 0

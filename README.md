@@ -11,27 +11,28 @@ resistors and MIM capacitors, from 1.08 V to 1.32 V and from -20 C to 85 C.
 ## Block diagram
 
 ```
-ref_p/ref_n -> D-1 -> D0 -> D1 -> ... -> D8 -> D9 -> D10      line (D-1, D9, D10 dummies)
-                |      |     |            |      |
-               B-1    B0    B1    ...    B8     B9             tap drivers
-                '------'-----'-- rppd interpolator --'-----'
-                      ph0  ph1  ...  ph31  ph32   (+6 dummy outputs, each into a tap input stage)
-                       |    |         |     |
-             tap_buffer 0 .. 31 (trim_T)   tap_buffer 32 (trim_0, latch-input dummy)
-                       |    |         |     |
-  hit -> hit_tree -> capture_latch 0..31    |
-                       |              |     |
-                  code_0..31         pfd (buffer 0 against buffer 32)
-                                      -> charge_pump -> vctrl -> replica_bias -> vbn
-                                      ^ startup (preset V_pre, sequenced arming, lock-loss return)
+ref_p/ref_n -> D-3 -> D-2 -> D-1 -> D0 -> D1 -> ... -> D8 -> D9 -> D10     line (D-3 to D-1, D9, D10 dummies)
+                              |      |     |            |      |     |
+                  B-2        B-1    B0    B1    ...    B8     B9    B10     tap drivers (B10 an eighth size)
+                   '----------'------'-----'-- rppd interpolator --'-----'
+                                    ph0  ph1  ...  ph31  ph32   (+14 dummy outputs, each into a tap input stage)
+                                     |    |         |     |
+                         tap_buffer 0 .. 31 (trim_T)   tap_buffer 32 (trim_0)
+                                     |    |         |     |       every output: a latch input, a tee, 2 fF
+  hit -> hit_tree -> capture_latch 0..31, dummy latch on tap 32 (clocked with latch 0)
+                                     |              |     |
+                                code_0..31    tee 0 -> inv_2 -> pfd <- inv_2 <- tee 32
+                                                      -> charge_pump -> vctrl -> replica_bias -> vbn
+                                                      ^ startup (preset V_pre, sequenced arming, lock-loss return)
 ```
 
 Three choices set this design apart from a plain delay line:
 
 - The interpolator is a constant-conductance rppd network. Output j of a group joins tap k through
   4-j unit resistors in parallel and tap k+1 through j units, so every phase sees the same source
-  resistance of Ru/4 and the same load.
-- The trim node of each tap buffer is driven through an rppd series resistor of about 1.3 kohm, so
+  conductance of four units and the same load. The unit lengths differ slightly by position to
+  straighten the drivers' curved edges.
+- The trim node of each tap buffer is driven through an rppd series resistor of about 1.9 kohm, so
   the delay added per femtofarad is set by a resistor that moves 11% over the res corners rather
   than by a MOS driver that moves 80% over process, supply and temperature.
 - Start-up presets vctrl to V_pre, the lowest level the replica bias still follows, made by a
@@ -39,9 +40,12 @@ Three choices set this design apart from a plain delay line:
   reference input after the first feedback edge), so the first comparison can only lengthen the
   line and the loop cannot lock at 0 or 2 periods.
 
-Each tap drives the interpolator through a tap driver (B-1 to B9), because the resistors between
-neighbouring taps, wired straight onto the line, close a positive loop around every cell and latch
-the line (see `doc/failures.md`).
+Each tap drives the interpolator through a tap driver, because the resistors between neighbouring
+taps, wired straight onto the line, close a positive loop around every cell and latch the line. Both
+ends of the interpolator carry a driven group of dummy outputs, so that ph0 and ph32 see the same
+neighbours as an interior phase, and every one of the 33 buffer outputs carries the same load. The
+detector and start-up block see taps 0 and 32 only through tee inverters, and the latch-input dummy
+on tap 32 is clocked with latch 0, so that a hit disturbs both detector taps alike.
 
 ## Getting started
 
@@ -55,7 +59,7 @@ distribution where they are missing):
 
 | Command | What it does |
 |---|---|
-| `make run` | The main job: the whole macro at tt from power-down through lock, a one-hit power window and a sweep of 32 hits one bin apart, printing the captured bin of every hit |
+| `make run` | The main job: the whole macro at tt from power-down through lock, a one-hit power window and a sweep of 32 hits one cycle and one bin apart, printing the captured bin of every hit (about 19 CPU-minutes) |
 | `make test` | The tests of the project's own measurements, ending with `N passed, N failed` |
 
 Other everyday actions:
@@ -65,6 +69,7 @@ Other everyday actions:
 | `make sim BENCH=trim CORNER=ss_hot` | One bench at one corner |
 | `make signoff` | The whole sign-off, every bench at every corner |
 | `make netlists` | Regenerates the generated netlists and whole-macro decks |
+| `make plots` | Draws `doc/bin_widths.png` from the last `make run` (needs gnuplot) |
 
 ## Ports
 
@@ -83,36 +88,86 @@ set by the rising edges of the taps, which are the edges the loop and the trim a
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (no block is drawn yet), from one whole
-`signoff run signoff/costap.toml` through `.ci/run` on a clean clone of this work; CPU times are from
-the same run. Rows that are not met are listed, with what was
-measured, in `signoff/pending`.
+Figures are from the schematic with estimated wire loads (no block is drawn yet), each from the
+`signoff sim signoff/costap.toml BENCH --corner CORNER` run named in the last column, on the netlists
+of this commit. Rows that are not met are listed, with what was measured, in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| span, line span less T, ps | 4 | 2.85 | 43.2 (not locked) | 7.0 | 7.7 |
-| relock, cycles | 96 | 33 | not locked | not locked | not locked |
-| startup, ns | 12.5 | replica off by 63 mV at 16 ns | 13.9 | off by 34 mV | off by 38 mV |
-| bias_phase_margin, deg (vctrl 0.30/0.50/0.70 V) | 45 | 134 / 84 / 76 | 87 / 76 / 36 | 92 / 80 / 58 | none / 87 / 81 |
-| capture_sigma, ps (30 samples) | 2.5 | 1.93 | | | |
-| powerdown_current at 85 C, uA | 5 | 51.3 | 43.7 | 43.7 | 63.2 |
-| supply_sensitivity (stretch), ps/mV | 0.2 | 0.00003 | | | |
-| function_sweep, wrong hits of 32 | 0 | not measured, over 30 min | | | |
-| active_power, mW | 13 | not measured, over 30 min | | | |
-| function, wrong hits of 8 | 0 | not measured, over 30 min | not measured | not measured | not measured |
-| trim rows | | not built | | | |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| span, line span less T, ps | 4 | 2.84 | 54.7 (not locked) | 29.8 (not locked) | -7.9 (not locked) | line |
+| relock, cycles | 96 | 35 | none | none | none | line |
+| trim_range_up, ps | at least 12 | 14.66 | 15.49 | 12.94 | 13.07 | trim |
+| trim_range_down, ps | at least 12 | 15.59 | 20.70 | 16.85 | 13.13 | trim |
+| trim_step, largest, ps | 1.5 | 1.04 | 1.48 | 1.29 | 0.99 | trim |
+| trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 | trim |
+| capture_sigma, ps (30 samples) | 2.5 | 2.10 | | | | latch |
+| function_sweep, wrong hits of 32 | 0 | 0 | | | | top_sweep |
+| function, wrong hits of 8 | 0 | 0 | none (loop restarts) | none (loop restarts) | 0 | top |
+| active_power, mW | 13 | 15.39 | | | | top_sweep |
+| powerdown_current at 85 C, uA | 5 | 81.6 (reference capacitor still charging) | | | | standby |
+| supply_sensitivity (stretch), ps/mV | 0.2 | 0.31 | | | | line |
+
+The line bench also prints the delay from each tap to its interpolated phase (132.0 to 134.4 ps at
+tt) and `phase_error_max_ps`, the largest distance of ph0 to ph32 from their ideal places (2.68 ps
+at tt, of which about 2.6 ps is the loop's span error at ph32). The power of the sweep's locked
+window breaks down as follows at tt, in mW: line 1.58, tap drivers 2.85, dummy input stages 0.70,
+tap buffers with their tees 8.10, bias and start-up 0.45, detector and pump 0.51, hit tree and
+latches 1.20.
+
+The untrimmed width of every bin as the latches see it, at mid-code, is printed by top and
+top_sweep. At tt it ranges from 22.2 to 26.1 ps in top_sweep, with the last bin of each
+interpolator group narrowest. `make plots` draws it from the last `make run`; the picture below is
+from the top_sweep run at tt on this commit's netlists:
+
+![Bin widths at the latches, top_sweep at tt](doc/bin_widths.png)
 
 ## Benches and CPU time
 
-| Bench | Circuit and stimulus | CPU time at tt |
-|---|---|---|
-| line | core, bias, detector, pump, start-up, buffers 0 and 32 into latch inputs, input-stage loads on every other output; power-up with en low, enable, lock, 10 mV supply step | about 10 CPU-min |
-| startup | the same circuit for 16 ns from enable | about 3 CPU-min |
-| bias | replica-bias loop broken at the replica tail gate, with the line's tails as load | under 0.5 CPU-min |
-| latch | one capture latch driven through a restoring inverter, capture point by bisection, rising and falling D | about 45 CPU-s a sample |
-| top | whole macro from power-up, lock, 8 hits spread over the fractions of a bin | over 30 CPU-min, stopped by its limit |
-| top_sweep | whole macro, lock, one-hit power window, 32 hits one bin apart | over 30 CPU-min, stopped by its limit |
-| standby | whole macro with en low | about 3 CPU-min |
+| Bench | Circuit and stimulus |
+|---|---|
+| line | core, bias, detector, pump, start-up, buffers 0, 24 and 32 each into a latch, a tee and 2 fF, input-stage loads on every other output; power-up with en low, enable, lock, 10 mV supply step |
+| startup | the same circuit for 16 ns from enable |
+| bias | replica-bias loop broken at the replica tail gate, with the line's tails as load |
+| trim | one tap buffer on ph16 of the core at the lock vctrl that the run finds, into a latch, a tee and 2 fF; each of the 32 codes from its own operating point |
+| latch | one capture latch driven through a restoring inverter, capture point by bisection, rising and falling D |
+| top | whole macro from power-up, lock, 8 hits two cycles and 4 1/8 bins apart from 44 cycles after enable |
+| top_sweep | whole macro, lock, an 8-cycle power window with one hit from 40 cycles after enable, 32 hits one cycle and one bin apart |
+| standby | whole macro with en low |
+
+CPU seconds of ngspice's analysis, from the runs of this commit's netlists named in the results
+table (latch: the 30-sample run, all decisions added up):
+
+| Bench | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| line | 559 | 350 | 347 | 394 |
+| trim | 760 | 782 | 875 | 784 |
+| top | 818 | 692 | 680 | 834 |
+| top_sweep | 1047 | | | |
+| latch (30 samples) | 520 | | | |
+
+The startup, bias and standby benches printed no CPU time in these runs.
+
+## Simulation speed
+
+The whole macro holds 2652 MOS, 2051 cap_cmim and 413 rppd, against 3455 MOS in the first cut,
+although both ends of the interpolator and the 33 tees were added. A MOS costs about the same per
+Newton iteration whether it switches or not, so devices are merged wherever nothing needs them
+split:
+
+- In the capture latch every parallel copy that shares all four terminals is one device, except the
+  regeneration PMOS, which stay two instances a side because one raised the 30-sample capture sigma
+  from 2.10 to 2.65 ps. The output stage is a NOR latch. A latch went from 49 to 28 MOS, 693 MOS
+  over the 33 latches.
+- The hit receiver, trunk, branch and leaf inverters are single devices, 360 to 112 MOS with the
+  dummy-latch leaf and the two spare leaves.
+- Transient runs use KLU with gear at a relative tolerance of 1e-3. On the first-cut line bench at
+  tt this took 348 s against 528 s of wall time (one thread each, run side by side on a fully
+  loaded machine) and gave the same relock count (33 cycles), a span error of 2.76 against 2.85 ps,
+  and phase positions ph4 to ph32 and t8 within 0.12 ps of the run at 1e-4.
+- In top, hits start 44 cycles after enable instead of 55, and the sweep hits come one cycle and one
+  bin apart instead of two cycles.
+
+At tt the whole macro now runs at 16.6 CPU-s per simulated ns in top and 15.8 in top_sweep.
 
 ## Open work
 
@@ -120,10 +175,11 @@ The real-number model, its agreement run, the code-density trim search with its 
 and flow, the drawn core, the hit-sweep make target, the datasheet and the four planted faults are
 not built yet. `signoff/pending` lists them with every unmet row.
 
-The loop locks at tt. The whole-macro runs do not finish within their 30-minute limit yet, so the
-captured bins are not judged. At the other corners the pump's static
-offset, which is trimmed at tt, and the bias amplifier's lag during acquisition keep the loop from
-settling within 4 ps; these are the next design steps.
+The loop locks at tt only. At the other corners the pump's static offset, which is trimmed at tt,
+and the bias amplifier's lag during acquisition keep the loop from settling within 4 ps, and at
+ss_cold and ss_hot the lock-loss detector returns the loop to the preset once during acquisition.
+Active power is 2.4 mW over its limit, mostly in the tap drivers and the tap buffers' switching.
+The standby figure is dominated by the latch reference capacitor charging after the supply ramp.
 
 ## Project layout
 
@@ -131,7 +187,7 @@ settling within 4 ps; these are the next design steps.
 |---|---|
 | `cells/` | One SPICE subcircuit a block; `cells/gen/` generates the interpolator, core and top level |
 | `benches/` | ngspice decks; `benches/gen/` generates the loop and whole-macro decks |
-| `scripts/` | The project's own measurements in Tcl (edges, span, relock, start-up, capture decoding, trim figures, latch bisection) |
+| `scripts/` | The project's own measurements in Tcl (edges, span, relock, start-up, capture decoding, bin widths, trim figures, latch bisection, CPU time) and the bin-width plot |
 | `tests/` | Tests of those measurements, run by `tclsh tests/run.tcl` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design failure notes |
+| `doc/` | Design review table, design failure notes and plots |

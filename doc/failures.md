@@ -207,3 +207,41 @@ In three of five line runs at tt the loop returned to the preset after it had lo
 buffer's output is high for only about 310 ps of 781 ps, the detector's up pulse at lock lasts about
 190 ps, and the lock-loss flop sampled up on the falling reference edge, about 30 ps after up fell.
 Fix: the flop samples about 100 ps later, through two inverters and an rppd and MIM delay.
+
+## Codes stepped within one transient gave 3.7 ps trim steps
+
+The first trim bench drove the trim bits as pulse sources within one run. At tt the steps came out
+up to 3.68 ps with two reversals, even with 200 ps gate edges, while the same circuit gave 1.15 to
+1.23 ps from separate operating points.
+
+Cause: a bank switch that opens dumps its channel charge on the floating bottom plate of its units.
+
+Fix: each code starts from its own operating point through alterparam. Note that the same charge
+lands on the trim node whenever the trim search opens a bit while the macro runs.
+
+## The first trim step was 1.67 ps at ss_cold
+
+With a 2 um trim driver and 2.25 kohm of rppd, the trim node followed the driver's slow gate edge at
+low codes, and the step from code 0 to 1 reached 1.67 ps at ss_cold. Fix: a 3 um driver and
+1.9 kohm, which give 1.48 ps. Bit 0's lower MIM is switched to vss, so its 0.5 um switch is also the
+DC path of the middle node and bit 0 needs no leak device, which keeps the buffer at 26 MOS.
+
+## The first buffer edges after the operating point were not settled
+
+The buffer only follows its input about 2 ns after a start from DC, and the first output edge gave
+a range_up of 9.76 ps at ss_hot against 12.80 ps on the next. Fix: the trim bench measures the
+second edge after 1.95 ns, and at ff_cold it steps 5 ps, because at 10 ps the line moved 0.66 ps
+from code to code.
+
+## Active power is 15.4 mW against 13 mW
+
+In the locked window of the sweep at tt the macro draws 15.39 mW: line 1.58, tap drivers 2.85, dummy
+input stages 0.70, tap buffers with their tees 8.10, bias and start-up 0.45, detector and pump 0.51,
+hit tree and latches 1.20 mW. The power plan held no tap drivers, which the line needed to keep
+from latching, and the 13 drivers at twice a line cell's current take 2.85 mW. Each tap buffer draws
+245 uW against 190 uW in the plan, because its trim node carries about 42 fF at mid-code against
+25 fF, and the input stage and inverters switch another 100 uA.
+
+Attempts so far: none of the levers has been tried in circuit yet. The next ones are the drivers'
+current against a higher unit resistance in the interpolator, a lower tail current in the 47 input
+stages, and the trim node's fixed capacitance.
