@@ -18,8 +18,8 @@ sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 run: setup
-	@echo "run: the whole macro at tt (about 3200 MOS) from power-down through lock, a one-hit power"
-	@echo "run: window and 32 hits one bin apart; it takes about 20 CPU-minutes on one core"
+	@echo "run: the whole macro at tt (about 2650 MOS) from power-down through lock, a one-hit power"
+	@echo "run: window and 32 hits one bin apart; it takes about 18 CPU-minutes on one core"
 	signoff sim $(CONFIG) top_sweep --corner tt --samples 0 --out build/run
 
 signoff: setup

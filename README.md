@@ -59,7 +59,7 @@ distribution where they are missing):
 
 | Command | What it does |
 |---|---|
-| `make run` | The main job: the whole macro at tt from power-down through lock, a one-hit power window and a sweep of 32 hits one cycle and one bin apart, printing the captured bin of every hit (about 19 CPU-minutes) |
+| `make run` | The main job: the whole macro at tt from power-down through lock, a one-hit power window and a sweep of 32 hits one cycle and one bin apart, printing the captured bin of every hit (about 18 CPU-minutes) |
 | `make test` | The tests of the project's own measurements, ending with `N passed, N failed` |
 
 Other everyday actions:
@@ -88,31 +88,36 @@ set by the rising edges of the taps, which are the edges the loop and the trim a
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (no block is drawn yet), each from the
-`signoff sim signoff/costap.toml BENCH --corner CORNER` run named in the last column, on the netlists
-of this commit. Rows that are not met are listed, with what was measured, in `signoff/pending`.
+Figures are from the schematic with estimated wire loads (no block is drawn yet), from one whole
+`signoff run signoff/costap.toml` through `.ci/run` on a clean clone of this work, except the
+bin-width plot, which is from a `signoff sim` run of top_sweep at tt on the same netlists. Rows that
+are not met are listed, with what was measured, in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| span, line span less T, ps | 4 | 2.84 | 54.7 (not locked) | 29.8 (not locked) | -7.9 (not locked) | line |
-| relock, cycles | 96 | 35 | none | none | none | line |
-| trim_range_up, ps | at least 12 | 14.66 | 15.49 | 12.94 | 13.07 | trim |
-| trim_range_down, ps | at least 12 | 15.59 | 20.70 | 16.85 | 13.13 | trim |
-| trim_step, largest, ps | 1.5 | 1.04 | 1.48 | 1.29 | 0.99 | trim |
-| trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 | trim |
-| capture_sigma, ps (30 samples) | 2.5 | 2.10 | | | | latch |
-| function_sweep, wrong hits of 32 | 0 | 0 | | | | top_sweep |
-| function, wrong hits of 8 | 0 | 0 | none (loop restarts) | none (loop restarts) | 0 | top |
-| active_power, mW | 13 | 15.39 | | | | top_sweep |
-| powerdown_current at 85 C, uA | 5 | 81.6 (reference capacitor still charging) | | | | standby |
-| supply_sensitivity (stretch), ps/mV | 0.2 | 0.31 | | | | line |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| span, line span less T, ps | 4 | 3.30 | 54.7 (not locked) | 29.8 (not locked) | -7.9 (not locked) |
+| relock, cycles | 96 | 35 | none | none | none |
+| startup, ns | 12.5 | replica 63 mV off at 16 ns | 38 mV off | 13.73 | 61 mV off |
+| bias_phase_margin, deg (vctrl 0.30/0.50/0.70 V) | 45 | 134 / 84 / 77 | 87 / 78 / 39 | 93 / 81 / 61 | none / 87 / 82 |
+| trim_range_up, ps | at least 12 | 14.65 | 15.48 | 12.94 | 13.07 |
+| trim_range_down, ps | at least 12 | 15.59 | 20.70 | 16.85 | 13.13 |
+| trim_step, largest, ps | 1.5 | 1.04 | 1.48 | 1.29 | 0.99 |
+| trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 |
+| capture_sigma, ps (30 samples) | 2.5 | 2.01 | | | |
+| function_sweep, wrong hits of 32 | 0 | 0 | | | |
+| function, wrong hits of 8 | 0 | 0 | none (loop restarts) | none (loop restarts) | 0 |
+| active_power, mW | 13 | 15.39 | | | |
+| powerdown_current at 85 C, uA | 5 | 81.6 | 69.8 | 69.8 | 98.9 |
+| supply_sensitivity (stretch), ps/mV | 0.2 | 0.19 | | | |
 
 The line bench also prints the delay from each tap to its interpolated phase (132.0 to 134.4 ps at
-tt) and `phase_error_max_ps`, the largest distance of ph0 to ph32 from their ideal places (2.68 ps
-at tt, of which about 2.6 ps is the loop's span error at ph32). The power of the sweep's locked
-window breaks down as follows at tt, in mW: line 1.58, tap drivers 2.85, dummy input stages 0.70,
-tap buffers with their tees 8.10, bias and start-up 0.45, detector and pump 0.51, hit tree and
-latches 1.20.
+tt) and `phase_error_max_ps`, the largest distance of ph0 to ph32 from their ideal places (2.95 ps
+at tt, most of it the loop's span error at ph32). The supply figure is taken over four cycles on
+each side of a 10 mV step, and moves by about 0.1 ps/mV from run to run. The power of the sweep's
+locked window breaks down as follows at tt, in mW: line 1.58, tap drivers 2.85, dummy input stages
+0.70, tap buffers with their tees 8.10, bias and start-up 0.45, detector and pump 0.51, hit tree and
+latches 1.20. The standby figures are dominated by the latch reference capacitor, which is still
+charging from vddd through its upper leg in the bench's window after the supply ramp.
 
 The untrimmed width of every bin as the latches see it, at mid-code, is printed by top and
 top_sweep. At tt it ranges from 22.2 to 26.1 ps in top_sweep, with the last bin of each
@@ -134,18 +139,22 @@ from the top_sweep run at tt on this commit's netlists:
 | top_sweep | whole macro, lock, an 8-cycle power window with one hit from 40 cycles after enable, 32 hits one cycle and one bin apart |
 | standby | whole macro with en low |
 
-CPU seconds of ngspice's analysis, from the runs of this commit's netlists named in the results
-table (latch: the 30-sample run, all decisions added up):
+CPU seconds of ngspice's analysis in the same `.ci/run` (latch: the 30 samples added up, each
+sample's rising and falling bisections together):
 
-| Bench | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| line | 559 | 350 | 347 | 394 |
-| trim | 760 | 782 | 875 | 784 |
-| top | 818 | 692 | 680 | 834 |
-| top_sweep | 1047 | | | |
-| latch (30 samples) | 520 | | | |
+| Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
+|---|---|---|---|---|---|
+| line | 413 | 405 | 394 | 424 | 1636 |
+| startup | 108 | 100 | 96 | 110 | 414 |
+| bias | 1 | 1 | 1 | 1 | 5 |
+| trim | 727 | 734 | 856 | 717 | 3034 |
+| latch (30 samples) | 368 | | | | 368 |
+| top | 807 | 769 | 746 | 845 | 3167 |
+| top_sweep | 1090 | | | | 1090 |
+| standby | 121 | 124 | 124 | 122 | 491 |
 
-The startup, bias and standby benches printed no CPU time in these runs.
+The benches add up to 10205 CPU-s, about 170 CPU-minutes, and the whole `.ci/run` took 31 minutes
+on 8 cores. The longest single run is top_sweep at tt, 18.2 CPU-minutes.
 
 ## Simulation speed
 
@@ -160,14 +169,17 @@ split:
   over the 33 latches.
 - The hit receiver, trunk, branch and leaf inverters are single devices, 360 to 112 MOS with the
   dummy-latch leaf and the two spare leaves.
-- Transient runs use KLU with gear at a relative tolerance of 1e-3. On the first-cut line bench at
-  tt this took 348 s against 528 s of wall time (one thread each, run side by side on a fully
-  loaded machine) and gave the same relock count (33 cycles), a span error of 2.76 against 2.85 ps,
-  and phase positions ph4 to ph32 and t8 within 0.12 ps of the run at 1e-4.
+- Transient runs use KLU with gear at a relative tolerance of 3e-4. On the line bench at tt with
+  this commit's netlists it took 416 CPU-s against 668 CPU-s for the default solver at 1e-4, gave
+  the same relock count (35 cycles), and moved ph32 - ph0 by 0.09 ps, t8 - t0 by 0.04 ps, every tap
+  to phase delay by at most 0.13 ps and the span error by 0.14 ps (3.02 against 2.88 ps). A
+  tolerance of 1e-3 took no less time (413 CPU-s) and moved the span error by 0.42 ps and ph32 - ph0
+  by 0.30 ps, so it was not taken, although on the first cut it had stayed within 0.12 ps.
 - In top, hits start 44 cycles after enable instead of 55, and the sweep hits come one cycle and one
   bin apart instead of two cycles.
 
-At tt the whole macro now runs at 16.6 CPU-s per simulated ns in top and 15.8 in top_sweep.
+In the same `.ci/run` the whole macro ran at 16.4 CPU-s per simulated ns at tt in both top and
+top_sweep.
 
 ## Open work
 

@@ -245,3 +245,11 @@ from latching, and the 13 drivers at twice a line cell's current take 2.85 mW. E
 Attempts so far: none of the levers has been tried in circuit yet. The next ones are the drivers'
 current against a higher unit resistance in the interpolator, a lower tail current in the 47 input
 stages, and the trim node's fixed capacitance.
+
+## A relative tolerance of 1e-3 moved the locked line by 0.4 ps
+
+KLU with reltol 1e-3 had kept the first-cut line bench at tt within 0.12 ps of the default solver at
+1e-4, so the first whole run used it. With the ends and tees added, the same comparison at tt gave a
+span error of 3.30 against 2.88 ps and ph32 - ph0 0.30 ps apart, over the 0.2 ps that a solver
+setting may move a phase. Fix: reltol 3e-4 with KLU, which stays within 0.14 ps and costs no more
+time than 1e-3 on this bench.
