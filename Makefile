@@ -19,7 +19,7 @@ sim: setup
 
 run: setup
 	@echo "run: the whole macro at tt (about 2650 MOS) from power-down through lock, a one-hit power"
-	@echo "run: window and 32 hits one bin apart; it takes about 18 CPU-minutes on one core"
+	@echo "run: window and 32 hits one bin apart; it takes about 23 CPU-minutes on one core"
 	signoff sim $(CONFIG) top_sweep --corner tt --samples 0 --out build/run
 
 signoff: setup

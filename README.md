@@ -59,7 +59,7 @@ distribution where they are missing):
 
 | Command | What it does |
 |---|---|
-| `make run` | The main job: the whole macro at tt from power-down through lock, a one-hit power window and a sweep of 32 hits one cycle and one bin apart, printing the captured bin of every hit (about 18 CPU-minutes) |
+| `make run` | The main job: the whole macro at tt from power-down through lock, a one-hit power window and a sweep of 32 hits one cycle and one bin apart, printing the captured bin of every hit (about 23 CPU-minutes) |
 | `make test` | The tests of the project's own measurements, ending with `N passed, N failed` |
 
 Other everyday actions:
@@ -95,23 +95,23 @@ are not met are listed, with what was measured, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| span, line span less T, ps | 4 | 3.30 | 54.7 (not locked) | 29.8 (not locked) | -7.9 (not locked) |
+| span, line span less T, ps | 4 | 3.02 | 55.1 (not locked) | 30.1 (not locked) | -7.5 (not locked) |
 | relock, cycles | 96 | 35 | none | none | none |
 | startup, ns | 12.5 | replica 63 mV off at 16 ns | 38 mV off | 13.73 | 61 mV off |
 | bias_phase_margin, deg (vctrl 0.30/0.50/0.70 V) | 45 | 134 / 84 / 77 | 87 / 78 / 39 | 93 / 81 / 61 | none / 87 / 82 |
-| trim_range_up, ps | at least 12 | 14.65 | 15.48 | 12.94 | 13.07 |
+| trim_range_up, ps | at least 12 | 14.66 | 15.48 | 12.94 | 13.08 |
 | trim_range_down, ps | at least 12 | 15.59 | 20.70 | 16.85 | 13.13 |
-| trim_step, largest, ps | 1.5 | 1.04 | 1.48 | 1.29 | 0.99 |
+| trim_step, largest, ps | 1.5 | 1.04 | 1.47 | 1.29 | 0.99 |
 | trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 |
 | capture_sigma, ps (30 samples) | 2.5 | 2.01 | | | |
 | function_sweep, wrong hits of 32 | 0 | 0 | | | |
 | function, wrong hits of 8 | 0 | 0 | none (loop restarts) | none (loop restarts) | 0 |
-| active_power, mW | 13 | 15.39 | | | |
+| active_power, mW | 13 | 15.40 | | | |
 | powerdown_current at 85 C, uA | 5 | 81.6 | 69.8 | 69.8 | 98.9 |
-| supply_sensitivity (stretch), ps/mV | 0.2 | 0.19 | | | |
+| supply_sensitivity (stretch), ps/mV | 0.2 | 0.22 | | | |
 
 The line bench also prints the delay from each tap to its interpolated phase (132.0 to 134.4 ps at
-tt) and `phase_error_max_ps`, the largest distance of ph0 to ph32 from their ideal places (2.95 ps
+tt) and `phase_error_max_ps`, the largest distance of ph0 to ph32 from their ideal places (2.74 ps
 at tt, most of it the loop's span error at ph32). The supply figure is taken over four cycles on
 each side of a 10 mV step, and moves by about 0.1 ps/mV from run to run. The power of the sweep's
 locked window breaks down as follows at tt, in mW: line 1.58, tap drivers 2.85, dummy input stages
@@ -144,17 +144,17 @@ sample's rising and falling bisections together):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| line | 413 | 405 | 394 | 424 | 1636 |
-| startup | 108 | 100 | 96 | 110 | 414 |
-| bias | 1 | 1 | 1 | 1 | 5 |
-| trim | 727 | 734 | 856 | 717 | 3034 |
-| latch (30 samples) | 368 | | | | 368 |
-| top | 807 | 769 | 746 | 845 | 3167 |
-| top_sweep | 1090 | | | | 1090 |
-| standby | 121 | 124 | 124 | 122 | 491 |
+| line | 435 | 416 | 407 | 562 | 1820 |
+| startup | 99 | 99 | 98 | 118 | 414 |
+| bias | 1 | 1 | 1 | 1 | 4 |
+| trim | 820 | 840 | 955 | 827 | 3442 |
+| latch (30 samples) | 624 | | | | 624 |
+| top | 929 | 817 | 792 | 1452 | 3990 |
+| top_sweep | 1346 | | | | 1346 |
+| standby | 136 | 140 | 115 | 111 | 502 |
 
-The benches add up to 10205 CPU-s, about 170 CPU-minutes, and the whole `.ci/run` took 31 minutes
-on 8 cores. The longest single run is top_sweep at tt, 18.2 CPU-minutes.
+The benches add up to 12142 CPU-s, about 202 CPU-minutes, and the whole `.ci/run` took 42
+minutes on 8 cores. The longest single runs are top at ff_cold (24.2 CPU-minutes) and top_sweep at tt (22.4).
 
 ## Simulation speed
 
@@ -178,7 +178,7 @@ split:
 - In top, hits start 44 cycles after enable instead of 55, and the sweep hits come one cycle and one
   bin apart instead of two cycles.
 
-In the same `.ci/run` the whole macro ran at 16.4 CPU-s per simulated ns at tt in both top and
+In the same `.ci/run` the whole macro ran at 18.9 CPU-s per simulated ns at tt in top and 20.3 in
 top_sweep.
 
 ## Open work

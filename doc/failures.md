@@ -235,7 +235,7 @@ from code to code.
 
 ## Active power is 15.4 mW against 13 mW
 
-In the locked window of the sweep at tt the macro draws 15.39 mW: line 1.58, tap drivers 2.85, dummy
+In the locked window of the sweep at tt the macro draws 15.40 mW: line 1.58, tap drivers 2.85, dummy
 input stages 0.70, tap buffers with their tees 8.10, bias and start-up 0.45, detector and pump 0.51,
 hit tree and latches 1.20 mW. The power plan held no tap drivers, which the line needed to keep
 from latching, and the 13 drivers at twice a line cell's current take 2.85 mW. Each tap buffer draws
