@@ -140,14 +140,14 @@ built yet and stands in ``signoff/pending``.
      - major
      - A driven group of dummy outputs beyond each end: an eighth-size end driver B10 beyond ph32, a
        full-size B-2 and an extra input cell D-3 ahead of ph0. t_k to ph4k is 132.0 to 134.4 ps and
-       every phase lies within 2.7 ps of its place at tt.
+       every phase lies within 2.8 ps of its place at tt.
      - line bench ``tap_delay_K_ps`` and ``phase_error_max_ps``; the other corners are listed with
        the loop
    * - F3
      - The supply sensitivity was taken at ph24, ahead of the tap buffer whose CMOS delay moves with
        vdd.
      - major
-     - Taken at a real buffer 24 (mid-code, latch, tee and 2 fF) against the reference: 0.27 to
+     - Taken at a real buffer 24 (mid-code, latch, tee and 2 fF) against the reference: 0.22 to
        0.37 ps/mV at tt, above the 0.2 ps/mV stretch figure, nearly all of it from the buffer.
      - line bench ``supply_ps_per_mv``
    * - F10
