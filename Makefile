@@ -4,7 +4,7 @@ CONFIG ?= signoff/costap.toml
 BENCH ?= top
 CORNER ?= tt
 
-.PHONY: all setup test sim run signoff netlists plots
+.PHONY: all setup test sim run signoff netlists plots taps-mismatch
 
 all: test
 
@@ -32,8 +32,15 @@ netlists:
 	tclsh benches/gen/top.tcl top > benches/top.sp
 	tclsh benches/gen/top.tcl top_sweep > benches/top_sweep.sp
 	tclsh benches/gen/top.tcl standby > benches/standby.sp
+	tclsh benches/gen/top.tcl taps > benches/taps.sp
 	tclsh benches/gen/line.tcl line > benches/line.sp
 	tclsh benches/gen/line.tcl startup > benches/startup.sp
+
+taps-mismatch: setup
+	@echo "taps-mismatch: the taps bench at tt and ss_cold, nominal and five mismatch seeds each, about"
+	@echo "taps-mismatch: 15 CPU-minutes a run; the record lists failed runs too"
+	-signoff sim signoff/costap.toml taps --corner tt,ss_cold --samples 5 -j 8 --out build/taps-mismatch
+	tclsh scripts/taps_record.tcl build/taps-mismatch runs/taps-mismatch.md
 
 plots:
 	tclsh scripts/plot_bins.tcl build/run/spec/top_sweep/tt/post.log doc/bin_widths.png "top_sweep at tt, schematic"

@@ -152,6 +152,9 @@ xref_sw ref_sw en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.16p ad=1.16p p
 * 4 um: about 200 ohm, 2% of the lower leg
 xref_c vref vss cap_cmim w=36.5u l=36.5u
 * 2 pF: holds vref against the kickback of 33 latches
+xref_up vref en vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* 8 um: charges the 2 pF to vddd within about 1 ns of the supply with en low, where the 10 kohm
+* upper leg alone takes 20 ns per time constant and shows up as standby current
 
 * wire estimates
 cw_hitn hit_n vss 5f

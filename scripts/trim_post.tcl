@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [info script]] cputime.tcl]
 
 namespace eval trim_post {
     variable columns {time v(vdd) v(ref_p) v(ref_n) v(ph16p) v(ph16n) v(out) i(vbuffer)}
@@ -135,25 +136,6 @@ proc trim_post::rise_time {time values from to what} {
 }
 
 # Give the simulator's CPU time, the sum of the analysis times in the log
-proc trim_post::cpu_seconds {folder} {
-    set path [file join $folder run.log]
-    if {![file exists $path]} {
-        error "no simulator log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set times [regexp -all -line -inline {^Total analysis time \(seconds\) = (\S+)\s*$} $text]
-    if {[llength $times] == 0} {
-        error "$path has no analysis time"
-    }
-    set sum 0.0
-    foreach {line value} $times {
-        set sum [expr {$sum + [waves::to_number $value "analysis time"]}]
-    }
-    return $sum
-}
-
 proc trim_post::main {folder} {
     set path [file join $folder trim_waves.txt]
     set blocks [waves::read_blocks $path]
@@ -234,7 +216,7 @@ proc trim_post::main {folder} {
     figure buffer_current_ua [expr {$average * 1e6}]
     figure buffer_power_uw [expr {$vdd * $average * 1e6}]
 
-    figure cpu_s [cpu_seconds $folder]
+    figure cpu_s [cputime::total_seconds [file join $folder run.log]]
 }
 
 waves::post trim_post trim_post::main

@@ -17,4 +17,11 @@ check_error cputime.garbled {cputime::analysis_seconds $garbled} "*not a number"
 set twice [test::scratch_file twice.log "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 2.5\n"]
 check_error cputime.twice {cputime::analysis_seconds $twice} "*2 times"
 
+# Add up the times of a run with several analyses, and refuse a garbled one among them
+check_close cputime.total {cputime::total_seconds $twice} 4.0 1e-9
+check_close cputime.total_one {cputime::total_seconds [file join $cases rusage.log]} 812.25 1e-9
+set mixed [test::scratch_file mixed.log "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 2,5\n"]
+check_error cputime.total_garbled {cputime::total_seconds $mixed} "*not a number"
+check_error cputime.total_absent {cputime::total_seconds $bare} "*has no total analysis time"
+
 test::finish

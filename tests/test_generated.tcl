@@ -21,6 +21,7 @@ generated costap cells/gen/costap.tcl {} cells/costap.spice
 generated top benches/gen/top.tcl top benches/top.sp
 generated top_sweep benches/gen/top.tcl top_sweep benches/top_sweep.sp
 generated standby benches/gen/top.tcl standby benches/standby.sp
+generated taps benches/gen/top.tcl taps benches/taps.sp
 generated line benches/gen/line.tcl line benches/line.sp
 generated startup benches/gen/line.tcl startup benches/startup.sp
 

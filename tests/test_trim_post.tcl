@@ -188,6 +188,6 @@ record $no_output $smooth spoil {0 {drop v(out)}}
 check_error trim_post.no_output_column {post $no_output} "*code 0 has no column 'v(out)'*"
 set no_time [folder no_time]
 record $no_time $smooth log {}
-check_error trim_post.no_cpu_time {post $no_time} "*no analysis time*"
+check_error trim_post.no_cpu_time {post $no_time} "*no total analysis time*"
 
 test::finish

@@ -5,10 +5,11 @@
 #   tclsh benches/gen/top.tcl top > benches/top.sp
 #   tclsh benches/gen/top.tcl top_sweep > benches/top_sweep.sp
 #   tclsh benches/gen/top.tcl standby > benches/standby.sp
+#   tclsh benches/gen/top.tcl taps > benches/taps.sp
 
 set kind [lindex $argv 0]
-if {$kind ni {top top_sweep standby}} {
-    puts stderr "usage: top.tcl top|top_sweep|standby"
+if {$kind ni {top top_sweep standby taps}} {
+    puts stderr "usage: top.tcl top|top_sweep|standby|taps"
     exit 2
 }
 
@@ -23,6 +24,7 @@ set titles {
     top {costap whole macro: power-down, enable, lock, 8 hits}
     top_sweep {costap whole macro: lock, one-hit power window, 32 hits at bin centres}
     standby {costap whole macro held in power-down}
+    taps {costap whole macro: lock, tap positions at the buffer outputs}
 }
 
 puts "[dict get $titles $kind]"
@@ -39,9 +41,12 @@ puts "vdd avdd 0 pwl(0 0 1n {vdd})"
 puts "vddd dvdd 0 pwl(0 0 1n {vddd})"
 puts ""
 
+# The standby bench holds the reference for 990 ns, so that nodes which only leakage moves (the
+# middle and bottom plates of the trim bank) settle at little cost before the current is taken.
+set reference_start [expr {$kind eq "standby" ? "990n" : "0.2n"}]
 puts "* reference through 50 ohm, 30 ps edges"
-puts "vrefp refp_src 0 pulse(0 {vdd} 0.2n 30p 30p 360.625p 781.25p)"
-puts "vrefn refn_src 0 pulse({vdd} 0 0.2n 30p 30p 360.625p 781.25p)"
+puts "vrefp refp_src 0 pulse(0 {vdd} $reference_start 30p 30p 360.625p 781.25p)"
+puts "vrefn refn_src 0 pulse({vdd} 0 $reference_start 30p 30p 360.625p 781.25p)"
 puts "rrefp refp_src ref_p 50"
 puts "rrefn refn_src ref_n 50"
 puts ""
@@ -56,7 +61,13 @@ switch $kind {
     standby {
         puts "ven en_src 0 0"
         puts "vhit hit_src 0 0"
-        set stop 12n
+        set stop 1002n
+    }
+    taps {
+        # no hits; the last 9 of 56 cycles after enable give the positions and show they settled
+        puts "ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})"
+        puts "vhit hit_src 0 0"
+        set stop [ns [expr {$enable + 56 * $period}]]
     }
     top {
         # step 4 1/8 bins a hit, so the eight hits sample every eighth of a bin
@@ -109,27 +120,55 @@ puts ""
 
 puts ".control"
 puts "set num_threads=1"
+set rails {line drive dummy tap bias loop capture}
 if {$kind eq "standby"} {
     puts "save v(en) i(vdd) i(vddd)"
-    puts "tran 10p $stop 0 10p uic"
+    puts "save [join [lmap rail $rails {string cat @r.xtop.rsupply_$rail\[i\]}] { }]"
+    puts "tran 10p $stop 0 5n uic"
     puts ""
-    puts "* take the idle current from the transient, last 4 ns"
-    puts "meas tran vdd_ua avg i(vdd) from=8n to=12n"
-    puts "meas tran vddd_ua avg i(vddd) from=8n to=12n"
+    puts "* take the idle current from the transient, last 8 ns with the reference running"
+    puts "meas tran vdd_ua avg i(vdd) from=994n to=1002n"
+    puts "meas tran vddd_ua avg i(vddd) from=994n to=1002n"
     puts "let down = -(vdd_ua + vddd_ua) * 1e6"
     puts "let analog = -vdd_ua * 1e6"
     puts "let capture = -vddd_ua * 1e6"
     puts "echo \"vdd_down_ua = \$&analog\""
     puts "echo \"vddd_down_ua = \$&capture\""
     puts "echo \"down_ua = \$&down\""
+    puts ""
+    puts "* split the idle current by supply rail"
+    foreach rail $rails {
+        puts "meas tran rail_$rail avg @r.xtop.rsupply_$rail\[i\] from=994n to=1002n"
+        puts "let shown_$rail = rail_$rail * 1e6"
+        puts "echo \"${rail}_down_ua = \$&shown_$rail\""
+    }
     puts "rusage all"
+    puts ".endc"
+    puts ".end"
+    exit 0
+}
+if {$kind eq "taps"} {
+    set saves {v(dvdd)}
+    for {set t 0} {$t <= 32} {incr t} { lappend saves v(xtop.tap$t) }
+    for {set i 0} {$i < [llength $saves]} {incr i 8} {
+        puts "save [join [lrange $saves $i [expr {$i + 7}]] { }]"
+    }
+    puts "tran 10p $stop 0 10p uic"
+    puts "rusage all"
+    puts ""
+    puts "* write the buffer outputs for the position script"
+    puts "set wr_singlescale"
+    puts "set wr_vecnames"
+    for {set i 0} {$i < [llength $saves]} {incr i 8} {
+        set chunk [join [lrange $saves $i [expr {$i + 7}]] { }]
+        puts [expr {$i == 0 ? "wrdata taps.txt $chunk" : "+ $chunk"}]
+    }
     puts ".endc"
     puts ".end"
     exit 0
 }
 set saves {v(avdd) v(dvdd) v(hit) v(en) v(captured) v(xtop.vctrl)}
 for {set t 0} {$t < 32} {incr t} { lappend saves v(code_$t) v(xtop.tap$t) v(xtop.clk$t) }
-set rails {line drive dummy tap bias loop capture}
 puts "save i(vdd) i(vddd)"
 puts "save [join [lmap rail $rails {string cat @r.xtop.rsupply_$rail\[i\]}] { }]"
 for {set i 0} {$i < [llength $saves]} {incr i 8} {

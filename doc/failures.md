@@ -253,3 +253,31 @@ KLU with reltol 1e-3 had kept the first-cut line bench at tt within 0.12 ps of t
 span error of 3.30 against 2.88 ps and ph32 - ph0 0.30 ps apart, over the 0.2 ps that a solver
 setting may move a phase. Fix: reltol 3e-4 with KLU, which stays within 0.14 ps and costs no more
 time than 1e-3 on this bench.
+
+## Power-down current was the latch reference charging
+
+The standby bench read 70 to 99 uA at 85 C, 66 to 90 uA of it from vddd. With en low the divider's
+lower leg is off, and the 2 pF reference capacitor charged to vddd through the 10 kohm upper leg with
+a 20 ns time constant, which the window 8 to 12 ns after the supply ramp still caught. Fix: an 8 um
+PMOS, on with en low, pulls vref to vddd within about a nanosecond (run build/lead/standby_ff1: 11.6
+uA at ff_cold, 2.6 uA of it from vddd).
+
+## The standby window caught the trim plates settling
+
+With vref fixed, the tap-buffer rail still drew 3.5 to 3.9 uA at ff_cold between 8 and 32 ns and
+falling. The middle and bottom plates of the switched-off trim bits have no DC path, and only the
+switches' leakage moves them, so they settle over hundreds of nanoseconds after the supply ramp. The
+bench now holds the reference for 990 ns with en low and takes the current over the last 8 ns, with
+the reference running (74 CPU-s at ff_cold). At ff_cold the current falls from 11.6 to 5.86 uA.
+
+## Power-down current is 5.86 uA at ff_cold and 85 C
+
+At ff and 85 C an lv NMOS of 0.3 um to 1 um length leaks 10 to 13 nA/um, five times as much as one
+of 0.13 um, and the line and tap-driver tails are 0.3 um long: together they leak 2.2 uA of the 5.86
+uA (run build/lead/standby2). The 33 tap buffers leak 1.32 uA, mostly through their off PMOS, and the
+34 capture latches and the hit tree 1.73 uA from vddd. tt gives 1.43 uA and the ss corners 0.23 uA.
+
+Attempt 1: the vref pull-up and the settled window above (5.86 uA). A scratch run with an en-gated
+300 um NMOS footer under every line and driver tail cut those two rails from 2.20 to 0.75 uA at
+ff_cold, 4.41 uA in all; the footer is not in the design yet, because its drop under the line's
+3.7 mA must be checked against the span and the replica first.
