@@ -58,19 +58,8 @@ xs_on en_ref sqb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd
 xnor_pre pre rstb rel vdd vss sg13g2_nor2_1
 xinv_pre preb pre vdd vss sg13g2_inv_1
 
-* V_pre is the output of a copy of the line's half cell with both loads diode-connected. Its tail gate
-* vbp sits one diode drop above that output, where the bias amplifier's output stops when it runs out
-* of range, so the output is the lowest vctrl the replica bias still follows (0.27 V at typical).
-xv_l1 pn pn vdd vdd sg13_lv_pmos w=1.8u l=0.13u m=2 as=0.522p ad=0.522p ps=4.18u pd=4.18u
-xv_l2 pn pn vdd vdd sg13_lv_pmos w=1.8u l=0.13u m=2 as=0.522p ad=0.522p ps=4.18u pd=4.18u
-xv_in pn pre pt vss sg13_lv_nmos w=2u l=0.13u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xv_t pt vbp vss vss sg13_lv_nmos w=4u l=0.3u m=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-* two copies of the half cell: 0.4 mA charges vctrl to V_pre within 2 ns
-xv_d vbp vbp pn vss sg13_lv_nmos w=12u l=0.13u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-* 12 um: a low-density diode, about 0.42 V at typical, tracks the amplifier's headroom over corners
-xv_d2 vbq vbq vbp vss sg13_lv_nmos w=12u l=0.13u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xv_s vbq preb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xv_off vbq preb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* preset level V_pre and the lift for the vbn preset
+xlevel pre preb pn vbq vdd vss preset_level
 
 * The vbn preset is a follower one diode drop below vbq, so it lifts vbn to vbp. It only pulls up,
 * so the bias amplifier keeps vbn and feeds nothing back into V_pre.
@@ -85,7 +74,6 @@ xclamp vctrl enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd
 
 * wire estimates
 cw_pn pn vss 3f
-cw_vbp vbp vss 3f
 cw_vbq vbq vss 3f
 cw_sx sx vss 0.5f
 cw_sqb sqb vss 0.5f
@@ -94,3 +82,22 @@ cw_en_fb en_fb vss 2f
 cw_pump pump_en vss 3f
 cw_refbl refbl vss 1f
 .ends startup
+
+* V_pre is the output of two copies of the line's half cell with both loads diode-connected, and
+* their tail gate vbp sits one diode drop above that output. The tail is three quarters of two line
+* tails. With half of it V_pre lay above the ss_cold lock point. With all of it the preset span was
+* 0.47 T at tt, and the loop there went back to the preset once in its first acquisition.
+.subckt preset_level pre preb pn vbq vdd vss
+xv_l1 pn pn vdd vdd sg13_lv_pmos w=1.8u l=0.13u m=2 as=0.522p ad=0.522p ps=4.18u pd=4.18u
+xv_l2 pn pn vdd vdd sg13_lv_pmos w=1.8u l=0.13u m=2 as=0.522p ad=0.522p ps=4.18u pd=4.18u
+xv_in pn pre pt vss sg13_lv_nmos w=2u l=0.13u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xv_t pt vbp vss vss sg13_lv_nmos w=4u l=0.3u m=3 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xv_d vbp vbp pn vss sg13_lv_nmos w=12u l=0.13u as=3.48p ad=3.48p ps=24.58u pd=24.58u
+* 12 um: a low-density diode, about 0.41 V at tt
+xv_d2 vbq vbq vbp vss sg13_lv_nmos w=12u l=0.13u as=3.48p ad=3.48p ps=24.58u pd=24.58u
+xv_s vbq preb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xv_off vbq preb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* wire estimate
+cw_vbp vbp vss 3f
+.ends preset_level

@@ -8,6 +8,46 @@ set vbn_low 0.4
 set vbn_high 0.9
 set replica_band 0.02
 
+# Give the mean of values over each period from start, stamped at the end of its period
+proc cycle_means {time values start period} {
+    set time [waves::numbers $time "cycle time"]
+    set values [waves::numbers $values "cycle value"]
+    if {[llength $time] != [llength $values]} {
+        error "cycle_means: [llength $time] time points but [llength $values] values"
+    }
+    if {$period <= 0} { error "cycle_means: period $period is not positive" }
+    set ends {}
+    set means {}
+    set edge [expr {$start + $period}]
+    set area 0.0
+    set previous_time {}
+    set previous_value {}
+    foreach t $time v $values {
+        if {$previous_time ne "" && $t > $start} {
+            # split the step at every period end it passes
+            set from [expr {max($previous_time, $start)}]
+            set from_value [expr {$previous_value + ($v - $previous_value) * ($from - $previous_time) / ($t - $previous_time)}]
+            while {$edge <= $t} {
+                set edge_value [expr {$previous_value + ($v - $previous_value) * ($edge - $previous_time) / ($t - $previous_time)}]
+                set area [expr {$area + 0.5 * ($from_value + $edge_value) * ($edge - $from)}]
+                lappend ends $edge
+                lappend means [expr {$area / $period}]
+                set area 0.0
+                set from $edge
+                set from_value $edge_value
+                set edge [expr {$edge + $period}]
+            }
+            set area [expr {$area + 0.5 * ($from_value + $v) * ($t - $from)}]
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    if {[llength $means] < 2} {
+        error "cycle_means: the record holds [llength $means] whole periods after the start"
+    }
+    return [list $ends $means]
+}
+
 # Give the time from start after which every cycle has one edge
 proc running {edges start period stop} {
     set count [expr {int(floor(($stop - $start) / $period)) - 1}]
@@ -40,8 +80,11 @@ proc main {folder} {
 
     # settle each part into its window
     set bias [window::settle $time [waves::column $data v(vbn)] $vbn_low $vbn_high $start]
+    # The pump moves vctrl in a step once a cycle and the replica's vctrl-gated load follows the step
+    # at once, so the replica is judged on its offset averaged over each reference period.
     set offset [waves::difference [waves::column $data vrep] [waves::column $data v(vctrl)]]
-    set replica [window::settle $time $offset -$replica_band $replica_band $start]
+    lassign [cycle_means $time $offset $start $period] ends means
+    set replica [window::settle $ends $means -$replica_band $replica_band $start]
     set edges [waves::crossings $time [waves::column $data v(tap32)] $half rise -hysteresis [expr {0.3 * $vdd}]]
     set buffer [running $edges $start $period [lindex $time end]]
 

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] synthetic.tcl]
 
 # Write a record with the bias, replica and buffer 32 settling at given times
-proc record {path replica_at toggle_at} {
+proc record {path replica_at toggle_at {ripple 0.0} {stuck 0.0}} {
     global period
     set stop 16e-9
     set grid {}
@@ -18,7 +18,9 @@ proc record {path replica_at toggle_at} {
     dict set columns v(en) [sample {0.0 0.0 2e-9 0.0 2.03e-9 1.2} $grid]
     dict set columns v(vctrl) [sample {0.0 0.4} $grid]
     dict set columns v(vbn) [sample {0.0 0.0 3e-9 0.0 4e-9 1.0 6e-9 0.6} $grid]
-    dict set columns vrep [sample [list 0.0 0.5 $replica_at 0.5 [expr {$replica_at + 0.5e-9}] 0.4] $grid]
+    set replica [sample [list 0.0 0.5 $replica_at 0.5 [expr {$replica_at + 0.5e-9}] [expr {0.4 + $stuck}]] $grid]
+    set wobble [sample [square $reference [expr {-$ripple}] $ripple] $grid]
+    dict set columns vrep [lmap r $replica w $wobble {expr {$r + $w}}]
     dict set columns v(tap32) [sample [square $toggles 0.0 1.2] $grid]
     write_record $path $grid $columns
 }
@@ -33,7 +35,7 @@ set good [folder good]
 record [file join $good startup.txt] 7e-9 9e-9
 set figures [post $good]
 check_close startup_post.bias {dict get $figures bias_ns} 2.485 0.02
-check_close startup_post.replica {dict get $figures replica_ns} 5.385 0.02
+check_close startup_post.replica {dict get $figures replica_ns} 6.027 0.02
 check_close startup_post.buffer {dict get $figures buffer_ns} 6.25 0.01
 check_close startup_post.settle_buffer_last {dict get $figures settle_ns} 6.25 0.01
 
@@ -41,8 +43,19 @@ check_close startup_post.settle_buffer_last {dict get $figures settle_ns} 6.25 0
 set late [folder late]
 record [file join $late startup.txt] 11e-9 4e-9
 set figures [post $late]
-check_close startup_post.settle_replica_last {dict get $figures settle_ns} 9.385 0.02
+check_close startup_post.settle_replica_last {dict get $figures settle_ns} 9.974 0.02
 check_close startup_post.early_buffer {dict get $figures buffer_ns} 1.5625 0.01
+
+# Average out a pump ripple of 30 mV each way, which the raw offset never settles through
+set ripple [folder ripple]
+record [file join $ripple startup.txt] 1e-9 4e-9 0.03
+set figures [post $ripple]
+check_close startup_post.ripple_averaged {dict get $figures replica_ns} 0.78125 0.01
+
+# Refuse a replica that stays 25 mV off under the same ripple
+set stuck [folder stuck]
+record [file join $stuck startup.txt] 1e-9 4e-9 0.03 0.025
+check_error startup_post.stuck_replica {post $stuck} "*never settled*"
 
 # Refuse a buffer that never toggles, and missing or garbled records
 set dead [folder dead]

@@ -48,12 +48,12 @@ puts "* line, bias and loop; the drivers' supply is tied to the line's"
 set nets {}
 for {set p 0} {$p <= 32} {incr p} { lappend nets ph${p}p ph${p}n }
 for {set d 0} {$d < $dummies} {incr d} { lappend nets dum${d}p dum${d}n }
-puts "xcore ref_p ref_n vctrl vbn vdd vdd 0"
+puts "xcore ref_p ref_n vctrl vbn vbd vdd vdd 0"
 for {set i 0} {$i < [llength $nets]} {incr i 16} {
     puts "+ [join [lrange $nets $i [expr {$i + 15}]] { }]"
 }
 puts "+ core"
-puts "xbias vctrl vbn vbn en vdd 0 replica_bias"
+puts "xbias vctrl vbn vbn vbd vbd en vdd 0 replica_bias"
 puts "xpfd det_ref det_fb en_ref en_fb up upb dn dnb vdd 0 pfd"
 puts "xpump up upb dn dnb vctrl pump_en vdd 0 charge_pump"
 puts "xstart en det_ref det_fb up vctrl vbn en_ref en_fb pump_en vdd 0 startup"
@@ -94,7 +94,7 @@ if {$kind eq "line"} {
 } else {
     set stop 16n
 }
-set saves {v(vdd) v(vddd) v(ref_p) v(en) v(vctrl) v(vbn) v(xbias.vrep) v(tap0) v(tap32)}
+set saves {v(vdd) v(vddd) v(ref_p) v(en) v(vctrl) v(vbn) v(vbd) v(xbias.vrep) v(xbias.vdrep) v(pump_en) v(tap0) v(tap32)}
 if {$kind eq "line"} { lappend saves v(tap24) }
 foreach name $phases { lappend saves v(${name}p) v(${name}n) }
 foreach name $taps { lappend saves v(xcore.${name}p) v(xcore.${name}n) }
@@ -104,10 +104,24 @@ for {set i 0} {$i < [llength $saves]} {incr i 8} {
 puts "tran 10p $stop 0 10p uic"
 puts "rusage all"
 puts ""
+if {$kind eq "line"} {
+    puts "* largest replica offsets from the pump's enable to the supply step"
+    puts "let half = 0.5 * vecmax(v(vdd))"
+    puts "meas tran enable when v(en)=\$&half rise=1"
+    puts "meas tran pump_on when v(pump_en)=\$&half rise=1 td=\$&enable"
+    puts "let line_lag = 1000 * abs(v(xbias.vrep) - v(vctrl))"
+    puts "let driver_lag = 1000 * abs(v(xbias.vdrep) - v(vctrl))"
+    puts "meas tran line_lag_max max line_lag from=\$&pump_on to=55n"
+    puts "meas tran driver_lag_max max driver_lag from=\$&pump_on to=55n"
+    puts "echo \"bias_lag_max_mv = \$&line_lag_max\""
+    puts "echo \"driver_bias_lag_max_mv = \$&driver_lag_max\""
+    puts ""
+}
 puts "* write the differential phases for the measurement script"
-set columns {v(vdd) v(vddd) v(ref_p) v(en) v(vctrl) v(vbn) vrep v(tap0) v(tap32)}
+set columns {v(vdd) v(vddd) v(ref_p) v(en) v(vctrl) v(vbn) v(vbd) vrep vdrep v(pump_en) v(tap0) v(tap32)}
 if {$kind eq "line"} { lappend columns v(tap24) }
 puts "let vrep = v(xbias.vrep)"
+puts "let vdrep = v(xbias.vdrep)"
 foreach name $phases {
     puts "let $name = v(${name}p) - v(${name}n)"
     lappend columns $name

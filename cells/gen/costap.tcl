@@ -46,7 +46,7 @@ puts "+ core"
 puts ""
 
 puts "* bias and loop, the detector and start-up fed from taps 0 and 32 through their tees"
-puts "xbias vctrl vbn vbn en vdd_bias vss replica_bias"
+puts "xbias vctrl vbn vbn vbd vbd en vdd_bias vss replica_bias"
 puts "xpfd ref fb en_ref en_fb up upb dn dnb vdd_loop vss pfd"
 puts "xpump up upb dn dnb vctrl pump_en vdd_loop vss charge_pump"
 puts "xstart en ref fb up vctrl vbn en_ref en_fb pump_en vdd_bias vss startup"
