@@ -4,7 +4,7 @@ CONFIG ?= signoff/costap.toml
 BENCH ?= top
 CORNER ?= tt
 
-.PHONY: all setup test sim run signoff netlists plots
+.PHONY: all setup test sim run signoff netlists plots layout layout-plot
 
 all: test
 
@@ -37,3 +37,17 @@ netlists:
 
 plots:
 	tclsh scripts/plot_bins.tcl build/run/spec/top_sweep/tt/post.log doc/bin_widths.png "top_sweep at tt, schematic"
+
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic keeps going after a script error, so the GDS is removed first and must come back
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@sed -n 's/^core.tcl: /layout: /p' build/layout/magic.log
+	@test -f build/layout/core.gds || { grep -i error build/layout/magic.log; echo "layout: core.tcl failed"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png 1200
