@@ -6,7 +6,7 @@ file mkdir $build
 cd $build
 
 # grid, um
-set unit_pitch 1.2
+set unit_pitch 1.4
 set track_pitch 0.8
 set track_width 0.4
 set track_gap 0.5
@@ -200,6 +200,8 @@ proc halves {cellname} {
         set params [dict get $element params]
         set w [microns [dict get $params w]]
         set l [microns [dict get $params l]]
+        set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        if {![string is integer -strict $m] || $m < 1} { error "core.tcl: [dict get $element name] in $cellname has m=$m" }
         if {$touches_p} {
             set swapped {}
             foreach node $nodes { lappend swapped [partner $node $ports] }
@@ -209,12 +211,26 @@ proc halves {cellname} {
                         && [dict get $other params] eq $params} { set match $other }
             }
             if {$match eq ""} { error "core.tcl: [dict get $element name] in $cellname has no mirror partner" }
-            lappend upper [list [dict get $element model] $nodes $w $l]
-            lappend lower [list [dict get $match model] [dict get $match nodes] $w $l]
+            # draw every copy of m as a device of its own, so each keeps the width it is simulated at
+            for {set copy 0} {$copy < $m} {incr copy} {
+                lappend upper [list [dict get $element model] $nodes $w $l]
+                lappend lower [list [dict get $match model] [dict get $match nodes] $w $l]
+            }
         } else {
-            # shared device: one half of its width in each half of the cell
-            lappend upper [list [dict get $element model] $nodes [expr {$w / 2}] $l]
-            lappend lower [list [dict get $element model] $nodes [expr {$w / 2}] $l]
+            # shared device: half of its copies in each half of the cell, or half its width for one copy
+            if {$m % 2 == 0} {
+                set count [expr {$m / 2}]
+                set width $w
+            } elseif {$m == 1} {
+                set count 1
+                set width [expr {$w / 2}]
+            } else {
+                error "core.tcl: [dict get $element name] in $cellname is shared by both halves with an odd m=$m"
+            }
+            for {set copy 0} {$copy < $count} {incr copy} {
+                lappend upper [list [dict get $element model] $nodes $width $l]
+                lappend lower [list [dict get $element model] $nodes $width $l]
+            }
         }
     }
     return [list $upper $lower]
