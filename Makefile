@@ -4,7 +4,7 @@ CONFIG ?= signoff/costap.toml
 BENCH ?= top
 CORNER ?= tt
 
-.PHONY: all setup test sim run signoff netlists plots taps-mismatch layout layout-plot
+.PHONY: all setup test sim run signoff netlists plots taps-mismatch crossed layout layout-plot
 
 all: test
 
@@ -41,6 +41,11 @@ taps-mismatch: setup
 	@echo "taps-mismatch: 15 CPU-minutes a run; the record lists failed runs too"
 	-signoff sim signoff/costap.toml taps --corner tt,ss_cold --samples 5 -j 8 --out build/taps-mismatch
 	tclsh scripts/taps_record.tcl build/taps-mismatch runs/taps-mismatch.md
+
+crossed: setup
+	@echo "crossed: each block's shortest bench at the four crossed corners of runs/crossed.toml, about"
+	@echo "crossed: 3 CPU-hours; runs/crossed-corners.md records what they gave"
+	-signoff sim runs/crossed.toml line startup bias trim latch standby --corner ss_cold_typ_rc,ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0 -j 8 --out build/crossed 2>&1 | tee build/crossed.log
 
 plots:
 	tclsh scripts/plot_bins.tcl build/run/spec/top_sweep/tt/post.log doc/bin_widths.png "top_sweep at tt, schematic"

@@ -41,8 +41,8 @@ rref_p ref_p_source ref_p 50
 rref_n ref_n_source ref_n 50
 
 * bias and line
-xbias vctrl vbn vbn en vdd 0 replica_bias
-xcore ref_p ref_n vctrl vbn vdd vdd 0
+xbias vctrl vbn vbn vbd vbd en vdd 0 replica_bias
+xcore ref_p ref_n vctrl vbn vbd vdd vdd 0
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n
 + ph8p ph8n ph9p ph9n ph10p ph10n ph11p ph11n ph12p ph12n ph13p ph13n ph14p ph14n ph15p ph15n
 + ph16p ph16n ph17p ph17n ph18p ph18n ph19p ph19n ph20p ph20n ph21p ph21n ph22p ph22n ph23p ph23n
