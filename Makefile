@@ -14,15 +14,15 @@ setup:
 test: setup
 	tclsh tests/run.tcl
 
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-run: setup
+run: setup layout
 	@echo "run: the whole macro at tt (about 2650 MOS) from power-down through lock, a one-hit power"
 	@echo "run: window and 32 hits one bin apart; it takes about 23 CPU-minutes on one core"
 	signoff sim $(CONFIG) top_sweep --corner tt --samples 0 --out build/run
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 netlists:
@@ -36,13 +36,13 @@ netlists:
 	tclsh benches/gen/line.tcl line > benches/line.sp
 	tclsh benches/gen/line.tcl startup > benches/startup.sp
 
-taps-mismatch: setup
+taps-mismatch: setup layout
 	@echo "taps-mismatch: the taps bench at tt and ss_cold, nominal and five mismatch seeds each, about"
 	@echo "taps-mismatch: 15 CPU-minutes a run; the record lists failed runs too"
 	-signoff sim signoff/costap.toml taps --corner tt,ss_cold --samples 5 -j 8 --out build/taps-mismatch
 	tclsh scripts/taps_record.tcl build/taps-mismatch runs/taps-mismatch.md
 
-crossed: setup
+crossed: setup layout
 	@echo "crossed: each block's shortest bench at the four crossed corners of runs/crossed.toml, about"
 	@echo "crossed: 3 CPU-hours; runs/crossed-corners.md records what they gave"
 	-signoff sim runs/crossed.toml line startup bias trim latch standby --corner ss_cold_typ_rc,ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0 -j 8 --out build/crossed 2>&1 | tee build/crossed.log

@@ -18,9 +18,6 @@ xtail tail vbn vss vss sg13_lv_nmos w=4u l=0.3u m=2 as=1.36p ad=1.36p ps=8.68u p
 * 8 um: stays in saturation with the 0.16 V that the pair leaves it at the ss_cold lock point. With
 * 4 um the replica stopped following vctrl above that lock point, and so did V_pre.
 
-* wire estimates
-cwn outn vss 2f
-cwp outp vss 2f
 .ends delay_cell
 
 * Each tap drives the interpolator through its own driver. Wired straight onto the line, the
@@ -49,9 +46,6 @@ xtail tail vbn vss vss sg13_lv_nmos w=4u l=0.3u m=4 as=1.36p ad=1.36p ps=8.68u p
 * driver cannot carry twice the line's current whatever its tail gate (1.75 times at V_pre).
 * A 4 um pair would, but its input capacitance made the line 17 to 19% slower.
 
-* wire estimates
-cwn outn vss 3f
-cwp outp vss 3f
 .ends tap_driver
 
 * The last driver carries 6 units and has no later neighbour. At full size it swings wide and
@@ -73,7 +67,4 @@ xin_n outp inn tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 * tail, an eighth of the tap driver
 xtail tail vbn vss vss sg13_lv_nmos w=1u l=0.3u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire estimates
-cwn outn vss 3f
-cwp outp vss 3f
 .ends end_driver

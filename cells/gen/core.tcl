@@ -57,11 +57,4 @@ for {set i 0} {$i < [llength $nets]} {incr i 8} {
 }
 puts "+ interpolator"
 puts ""
-puts "* tap and driver wires, estimates"
-foreach k $drivers {
-    foreach side {p n} {
-        puts "cw_[tap $k]$side [tap $k]$side vss 3f"
-        puts "cw_[drive $k]$side [drive $k]$side vss 3f"
-    }
-}
 puts ".ends core"

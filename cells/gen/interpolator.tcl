@@ -71,8 +71,4 @@ foreach {k j net} $outputs {
     }
 }
 puts ""
-puts "* wire estimates, one per output"
-foreach {k j net} $outputs {
-    foreach side {p n} { puts "cw_$net$side $net$side vss 1f" }
-}
 puts ".ends interpolator"
