@@ -185,3 +185,37 @@ built yet and stands in ``signoff/pending``.
      - major
      - 2 um precharge and second-clock pull-down; a replica that copies the latch's output path.
      - latch bench; captured checked for every hit in top and top_sweep
+   * - F6
+     - vbn carried about 0.65 pF, and the replica trailed vctrl by 49 to 71 mV during acquisition, so it
+       entered 20 mV of vctrl 17.4 ns after en. The amplifier's tail got 47 uA of its 120.
+     - major
+     - The drivers have their own node vbd with their own replica and amplifier. The amplifier's
+       output is mirrored out of its input pair, so its range no longer follows vctrl, each copy has
+       160 uA from 4 um mirror units, the output is cascoded, and pb is kicked at enable.
+     - startup bench at every corner; line bench ``bias_lag_max_mv`` and ``driver_bias_lag_max_mv``
+   * - F7
+     - The tap driver ran its pair at twice the line's current density, 1.50 to 2.48 times the line
+       current over the vctrl range.
+     - major
+     - The driver is built from line-cell units and biased from a replica of its own: 2.01 to 2.09
+       times the line current at lock at every corner, 1.74 to 2.06 at V_pre.
+     - bias bench ``driver_ratio``, ``line_tail_v`` and ``driver_tail_v`` at V_pre, half way and lock
+   * - F8
+     - The bias bench swept fixed vctrl values, above the lock point at ss_cold and below any
+       unity-gain crossing at ff_cold.
+     - major
+     - The bench finds V_pre from a copy of the preset generator and the lock point by a short
+       transient search, and prints both loops at V_pre, half way and lock.
+     - bias bench at every corner
+   * - L1
+     - In the first drawn core the p and n tap nets coupled unequally into vbn and vctrl, and the tap
+       delay fell from 137 to 124 ps along the line.
+     - major
+     - Every n net takes the track of its p mate, and an empty track separates the bias nets from the
+       tap nets.
+     - line bench on the extracted core, ``tap_delay_K_ps`` and ``phase_error_max_ps``
+   * - L2
+     - The extracted tap and driver nets carry 12 to 18 fF against 3 to 6 fF of wire estimates.
+     - major
+     - The core's schematic lost its estimates, and every macro bench simulates the extracted core.
+     - every bench of ``signoff/costap.toml``; the line bench of ``signoff/core.toml``

@@ -97,11 +97,22 @@ proc main {folder} {
     }
     puts "span error per cycle in ps: [join [lmap e $errors {expr {$e eq "none" ? "none" : [format %.2f $e]}}] { }]"
 
-    # count the relock cycles, judged only with the line locked within 4 ps
-    set relock [relock::cycles $errors 2.0 4.0 -tail 8]
+    # take the span error over the last 8 cycles, which every one of them must give
     set settled 0.0
-    foreach e [lrange $errors end-7 end] { set settled [expr {$settled + $e / 8}] }
+    set cycle [expr {[llength $errors] - 8}]
+    foreach e [lrange $errors end-7 end] {
+        if {$e eq "none"} { error "line not locked: cycle $cycle has no edge" }
+        set settled [expr {$settled + $e / 8}]
+        incr cycle
+    }
     figure span_error_ps [expr {abs($settled)}]
+
+    # Count the relock cycles, judged only with the line locked within 4 ps. A line that has not
+    # locked gets no relock figure and none of the locked-line figures below, so those rows fail.
+    if {[catch {relock::cycles $errors 2.0 4.0 -tail 8} relock]} {
+        puts "relock and the locked-line figures are not given: $relock"
+        return
+    }
     figure relock_cycles $relock
 
     # time each tap to its phase, last 8 cycles before the step

@@ -1,6 +1,6 @@
 # Taps mismatch record
 #
-#   tclsh scripts/taps_record.tcl RUN_FOLDER RECORD
+#   tclsh scripts/taps_record.tcl RUN_FOLDER RECORD ?COMMAND?
 
 source [file join [file dirname [info script]] waves.tcl]
 source [file join [file dirname [info script]] cputime.tcl]
@@ -30,7 +30,7 @@ proc figures {folder} {
     return [list ok $found]
 }
 
-proc main {run record} {
+proc main {run record {command "make taps-mismatch"}} {
     global names
     set folders [lsort -dictionary [glob -nocomplain -type d [file join $run spec taps *]]]
     if {[llength $folders] == 0} {
@@ -65,7 +65,7 @@ proc main {run record} {
     set channel [open $record w]
     puts $channel "# Tap positions under mismatch"
     puts $channel ""
-    puts $channel "Written by scripts/taps_record.tcl from the run folder $run (make taps-mismatch) on\
+    puts $channel "Written by scripts/taps_record.tcl from the run folder $run ($command) on\
 [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each row is one run of the taps bench: the whole macro\
 locked with the trim codes at mid-code, the rising edge of every tap buffer output at half vddd against tap 0 over\
 four cycles, and its error against a straight line over one period. The trim range of 12 ps each way must cover\
@@ -88,8 +88,8 @@ the largest error with 2 ps to spare, so no error may exceed 10 ps."
     puts "taps_record: wrote $record"
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/taps_record.tcl RUN_FOLDER RECORD"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: tclsh scripts/taps_record.tcl RUN_FOLDER RECORD ?COMMAND?"
     exit 2
 }
 if {[catch {main {*}$argv} message]} {

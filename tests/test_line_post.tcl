@@ -4,11 +4,11 @@ source [file join [file dirname [info script]] lib.tcl]
 
 source [file join [file dirname [info script]] synthetic.tcl]
 
-# Write a record: the line dead for 10 cycles, 30 ps long for 10, then 2.5 ps long
+# Write a record: the line dead for 10 cycles, 30 ps long for 10, then 2.5 ps long (or settled)
 #
 # Tap k leads its phase 4k by 100 + k ps, bin 24 moves 2 ps after the supply step, and bumps
 # moves single phases (name and seconds).
-proc record {path {drop ""} {bumps {}}} {
+proc record {path {drop ""} {bumps {}} {settled 2.5e-12}} {
     global period
     set start 2e-9
     set step 80e-9
@@ -33,7 +33,7 @@ proc record {path {drop ""} {bumps {}}} {
     foreach ref $reference {
         set cycle [expr {int(floor(($ref + 0.05e-9 - $start) / $period))}]
         if {$cycle < 10} continue
-        set span [expr {$period + ($cycle < 20 ? 30e-12 : 2.5e-12)}]
+        set span [expr {$period + ($cycle < 20 ? 30e-12 : $settled)}]
         set base [expr {$ref + 150e-12}]
         for {set p 0} {$p <= 32} {incr p} {
             set edge [expr {$base + $p * $span / 32}]
@@ -95,6 +95,13 @@ set channel [open [file join $garbled line.txt] w]
 puts $channel " time v(vdd)\n 0.0 1.2\n 1e-9 abc"
 close $channel
 check_error line_post.garbled {post $garbled} "*not a number*"
+# Give the span of a line that settled outside 4 ps, and no relock or locked-line figure
+set long [folder settled_long]
+record [file join $long line.txt] "" {} 12e-12
+set figures [post $long]
+check_close line_post.unlocked_span {dict get $figures span_error_ps} 13.0 0.05
+check line_post.unlocked_no_relock {dict exists $figures relock_cycles} 0
+check line_post.unlocked_no_phase_error {dict exists $figures phase_error_max_ps} 0
 set dead [folder dead]
 record [file join $dead line.txt] ph16
 check_error line_post.dead_phase {post $dead} "*line not locked*has no edge*"

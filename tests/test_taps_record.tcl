@@ -15,9 +15,9 @@ proc sample_run {run where text} {
     close $channel
 }
 
-proc record {run} {
+proc record {run args} {
     set path [file join $run record.md]
-    exec tclsh [file join $test::root scripts taps_record.tcl] $run $path
+    exec tclsh [file join $test::root scripts taps_record.tcl] $run $path {*}$args
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -36,6 +36,10 @@ check taps_record.tt_worst {regexp {At tt the largest error over its runs is 7.2
 check taps_record.ss_cold_worst {regexp {At ss_cold the largest error over its runs is 11.50 ps, outside} $text} 1
 check taps_record.failure_listed {regexp {\| ss_cold_sample_2 \|[^\n]*failed: taps_post: tap 12 moved} $text} 1
 check taps_record.cpu {regexp {\| tt_sample_2 \| 7.25 \| 7.25 \| 6.00 \| 812 \|} $text} 1
+
+# Name the command that made the runs, by default the make target
+check taps_record.default_command {regexp {\(make taps-mismatch\)} $text} 1
+check taps_record.own_command {regexp {\(signoff sim x --corner tt\)} [record $run "signoff sim x --corner tt"]} 1
 
 # Refuse a run folder with no taps runs, and a garbled figure
 set empty [folder record_empty]

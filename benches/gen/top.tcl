@@ -56,6 +56,23 @@ set enable 2.03e-9
 proc ns {seconds} { format %.6gn [expr {$seconds * 1e9}] }
 proc ps {seconds} { format %.6gp [expr {$seconds * 1e12}] }
 
+# Save vectors eight to a line
+proc save_lines {saves} {
+    for {set i 0} {$i < [llength $saves]} {incr i 8} {
+        puts "save [join [lrange $saves $i [expr {$i + 7}]] { }]"
+    }
+}
+
+# Write vectors to a file, eight to a line
+proc write_lines {file saves} {
+    puts "set wr_singlescale"
+    puts "set wr_vecnames"
+    for {set i 0} {$i < [llength $saves]} {incr i 8} {
+        set chunk [join [lrange $saves $i [expr {$i + 7}]] { }]
+        puts [expr {$i == 0 ? "wrdata $file $chunk" : "+ $chunk"}]
+    }
+}
+
 puts "* enable and hits through 50 ohm"
 switch $kind {
     standby {
@@ -150,19 +167,12 @@ if {$kind eq "standby"} {
 if {$kind eq "taps"} {
     set saves {v(dvdd)}
     for {set t 0} {$t <= 32} {incr t} { lappend saves v(xtop.tap$t) }
-    for {set i 0} {$i < [llength $saves]} {incr i 8} {
-        puts "save [join [lrange $saves $i [expr {$i + 7}]] { }]"
-    }
+    save_lines $saves
     puts "tran 10p $stop 0 10p uic"
     puts "rusage all"
     puts ""
     puts "* write the buffer outputs for the position script"
-    puts "set wr_singlescale"
-    puts "set wr_vecnames"
-    for {set i 0} {$i < [llength $saves]} {incr i 8} {
-        set chunk [join [lrange $saves $i [expr {$i + 7}]] { }]
-        puts [expr {$i == 0 ? "wrdata taps.txt $chunk" : "+ $chunk"}]
-    }
+    write_lines taps.txt $saves
     puts ".endc"
     puts ".end"
     exit 0
@@ -171,9 +181,7 @@ set saves {v(avdd) v(dvdd) v(hit) v(en) v(captured) v(xtop.vctrl)}
 for {set t 0} {$t < 32} {incr t} { lappend saves v(code_$t) v(xtop.tap$t) v(xtop.clk$t) }
 puts "save i(vdd) i(vddd)"
 puts "save [join [lmap rail $rails {string cat @r.xtop.rsupply_$rail\[i\]}] { }]"
-for {set i 0} {$i < [llength $saves]} {incr i 8} {
-    puts "save [join [lrange $saves $i [expr {$i + 7}]] { }]"
-}
+save_lines $saves
 puts "tran 10p $stop 0 10p uic"
 if {$kind eq "top_sweep"} {
     set from [ns $window]
@@ -199,15 +207,6 @@ puts "* report where the time went"
 puts "rusage all"
 puts ""
 puts "* write the captured codes, taps and latch clocks for the decoder"
-puts "set wr_singlescale"
-puts "set wr_vecnames"
-for {set i 0} {$i < [llength $saves]} {incr i 8} {
-    set chunk [join [lrange $saves $i [expr {$i + 7}]] { }]
-    if {$i == 0} {
-        puts "wrdata top.txt $chunk"
-    } else {
-        puts "+ $chunk"
-    }
-}
+write_lines top.txt $saves
 puts ".endc"
 puts ".end"

@@ -22,7 +22,7 @@ ref_p/ref_n -> D-3 -> D-2 -> D-1 -> D0 -> D1 -> ... -> D8 -> D9 -> D10     line 
   hit -> hit_tree -> capture_latch 0..31, dummy latch on tap 32 (clocked with latch 0)
                                      |              |     |
                                 code_0..31    tee 0 -> inv_2 -> pfd <- inv_2 <- tee 32
-                                                      -> charge_pump -> vctrl -> replica_bias -> vbn
+                                                      -> charge_pump -> vctrl -> replica_bias -> vbn (line), vbd (drivers)
                                                       ^ startup (preset V_pre, sequenced arming, lock-loss return)
 ```
 
@@ -41,7 +41,9 @@ Three choices set this design apart from a plain delay line:
   line and the loop cannot lock at 0 or 2 periods.
 
 Each tap drives the interpolator through a tap driver, because the resistors between neighbouring
-taps, wired straight onto the line, close a positive loop around every cell and latch the line. Both
+taps, wired straight onto the line, close a positive loop around every cell and latch the line. The
+drivers are built from line-cell units (two loads, two tails) and run from their own bias node vbd,
+which a replica of half a driver side holds at the same vctrl as the line's replica. Both
 ends of the interpolator carry a driven group of dummy outputs, so that ph0 and ph32 see the same
 neighbours as an interior phase, and every one of the 33 buffer outputs carries the same load. The
 detector and start-up block see taps 0 and 32 only through tee inverters, and the latch-input dummy
@@ -68,6 +70,10 @@ Other everyday actions:
 |---|---|
 | `make sim BENCH=trim CORNER=ss_hot` | One bench at one corner |
 | `make signoff` | The whole sign-off, every bench at every corner |
+| `make layout` | Draws the core in Magic (`layout/core.tcl`) into `build/layout/core.gds`; every bench simulates it extracted, so `sim`, `run` and `signoff` draw it first |
+| `make layout-plot` | Draws `doc/core_layout.png` from the layout (needs `$PYTHON_EXE` with the klayout module) |
+| `make taps-mismatch` | The taps bench at tt and ss_cold with five mismatch seeds each, recorded in `runs/taps-mismatch.md` (about 3 CPU-hours) |
+| `make crossed` | Each block's shortest bench at the four crossed corners of `runs/crossed.toml` |
 | `make netlists` | Regenerates the generated netlists and whole-macro decks |
 | `make plots` | Draws `doc/bin_widths.png` from the last `make run` (needs gnuplot) |
 
@@ -125,6 +131,30 @@ interpolator group narrowest. `make plots` draws it from the last `make run`; th
 from the top_sweep run at tt on this commit's netlists:
 
 ![Bin widths at the latches, top_sweep at tt](doc/bin_widths.png)
+
+## Layout
+
+The core (line, tap drivers and interpolator) is drawn by `layout/core.tcl` in Magic from the kit's
+device generators, with every size, port and net read from `cells/core.spice`,
+`cells/delay_cell.spice` and `cells/interpolator.spice` when it runs. The fourteen line cells stand in
+one row at a 22.4 um pitch, each column holding its delay cell and its tap driver, with the outp
+devices of every cell above the centre line and the outn devices mirrored below. The interpolator is
+one strip of rppd units above the row for the p outputs and one below for the n outputs, in phase
+order, with two shorted dummy units at each end of each strip. Every n net runs on the track of its
+p mate, and ph0 and ph32 leave on wires of equal length.
+
+| Figure | Value |
+|---|---|
+| Size | 315.8 um by 120.7 um, 38117 um2 |
+| DRC (kit's KLayout deck) | 0 errors |
+| LVS | match |
+| Extracted wiring capacitance | 2518 fF |
+
+These are from `signoff run signoff/core.toml --only drc,lvs,pex` on this commit. `signoff/core.toml`
+judges the span with the core extracted, and every bench of `signoff/costap.toml` simulates the
+extracted core.
+
+![The drawn core](doc/core_layout.png)
 
 ## Benches and CPU time
 

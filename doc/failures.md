@@ -281,3 +281,93 @@ Attempt 1: the vref pull-up and the settled window above (5.86 uA). A scratch ru
 300 um NMOS footer under every line and driver tail cut those two rails from 2.20 to 0.75 uA at
 ff_cold, 4.41 uA in all; the footer is not in the design yet, because its drop under the line's
 3.7 mA must be checked against the span and the replica first.
+
+## The bias amplifier's tail carried 47 uA of 120
+
+A single 24 um PMOS mirror device sits about 75 mV higher in threshold than the 4 um reference
+device, because the model's threshold steps up above about 16 um of width. Fix: every device on pb is
+built from 4 um units (run build/bias/bias2_tt).
+
+## The tap driver carried 2.25 times the line current
+
+An 8 um NMOS tail sits 16 mV lower in threshold than the 4 um tail of the replica, and the driver's
+pair ran at twice the line's current density. Fix: the driver is built from line-cell units (loads
+1.8 um m=2, tail 4 um m=4) and biased on its own node vbd by a replica of half a driver side and an
+amplifier of its own. The ratio is 2.01 to 2.09 at lock over the corners and 1.74 to 2.06 at V_pre,
+where the 2 um pair limits it (bias bench, run build/lead/bias3).
+
+## V_pre lay above the ss_cold lock point
+
+With the bias change V_pre came out at 0.275 V against a lock point of 0.264 V at ss_cold, a preset
+span of 1.04 T, from which the loop cannot acquire. Fix: 8 um line tails, and a V_pre generator tail
+of three quarters of two line tails. With the full tail the preset span at tt was 0.47 T and the loop
+went back to the preset once; with three quarters it is 0.48 T, which leaves little margin.
+
+## The driver bias took 5 ns to start
+
+pb carries about 320 fF of mirror gates and only 20 uA charges it. Fix: a 15 um by 15 um MIM from enb
+to pb kicks it most of the way down when en rises.
+
+## The amplifier's output mirror left 28 mV of offset at the tt preset
+
+The output copy of the feedback diode saw vbn on its drain. Fix: an NMOS output cascode. The PMOS
+output still leaves -23 mV at the ff_cold lock point.
+
+## The extracted core showed a tap-delay gradient
+
+In the first drawn core the tap delay fell from 137 to 124 ps along the line, with a phase error of
+8.69 ps at tt, because the p and n tap nets coupled unequally into vbn and vctrl (7.1 against 13.6
+fF). Fix: every n net takes the track of its p mate, and one empty track separates the bias nets from
+the tap nets (3.43 ps). Substrate shields between them added 4 fF to every tap and moved the span
+error to 4.5 ps at tt, so they were taken out again.
+
+## The drawn line had little margin against its real load
+
+The extracted tap and driver nets carry 12 to 18 fF against the 3 to 6 fF of the schematic's
+estimates. With the first bias, the extracted line stopped passing edges at ss_cold and ss_hot while
+the schematic still did. With the drivers on their own bias the extracted line runs at ss_cold too
+(run build/lead/core_line1). The core's schematic no longer carries wire estimates, and every macro
+bench simulates the extracted core.
+
+## The layout drew one device for a multiplied one
+
+The first layout script read w but not m, so the driver tail of 4 um m=4 came out as one 4 um device
+and LVS failed once the drivers were built from units. Fix: every copy is drawn as a device of its
+own at its simulated width, and the interpolator unit pitch went from 1.2 to 1.4 um to leave room for
+the links between the two halves of a column.
+
+## The pump's static offset moves with the corner
+
+The dump diode, trimmed to 1.48 um against 1.44 um to zero the offset at tt, sat 25 mV above vctrl
+at tt (at DC, vctrl 0.5 V), 45 to 66 mV at the ss corners and 13 mV at ff_cold, and each millivolt
+moves the static phase offset by about 0.5 ps through charge sharing at the switches. The sink's
+cascode also compresses below a vctrl of about 0.3 V, so the sink ran 6% above the source at
+ss_cold and 4.5% at ss_hot, which over a 220 ps reset pulse is about 13 ps. The ss runs that seemed
+to return to the preset did not: the lock-loss flop never fired. During the 8-cycle arming wait vctrl
+drifted until the span was 0.98 T, and the reference side's window (T less the span) was shorter than
+the dynamic flop's delay, so one reference edge was missed and dn stayed high for 1.2 ns.
+
+Attempt 1: the pump trimmed at tt (span 3.02 ps at tt, +55.1, +30.1 and -7.5 ps at ss_cold, ss_hot
+and ff_cold on the schematic).
+
+Attempt 2: a follower amplifier holds the dump node at vctrl, and a replica of both outputs with a
+second amplifier trims part of the source current, matching up and down within 0.9% over vctrl 0.2
+to 0.7 V at DC. With the first bias and the schematic core the span error came out -4.2, -6.8, -13.1
+and +1.32 ps at tt, ss_cold, ss_hot and ff_cold (runs build/loop/f_CORNER), the bench's own current
+figures still showing the source 2.3 to 2.6% below the sink at the ss lock points. With the drivers'
+own bias and the extracted core it did not settle at any corner (-9.7 ps and still moving at tt,
+above +100 ps at ss_cold, run merged_line), so this pump was not taken. Arming both detector inputs
+from flops on the rising reference edge removed the ss kick, but at ff_cold, whose preset span is
+0.35 T, the line locked at a harmonic (0.22 T).
+
+## Untrimmed tap errors under mismatch reach 38 ps
+
+The taps bench at tt gives a largest tap error of 2.5 ps without mismatch and 15 to 38 ps over five
+mismatch seeds (runs/taps-mismatch.md). Part of the spread is local: tap 1 alone moves against tap 0
+with a sigma of 8.5 ps over the seeds, and neighbouring taps differ by up to 11 ps. Part wanders along
+the line over many taps. A rough budget of the tap buffer (pair and mirror offset against the input
+slope, the first inverter's threshold against the slow stage node, the rppd and the restoring
+inverter against the trim node's slope) gives 3 to 4 ps a buffer, less than the local part, so the
+cause is not found yet. No run has yet mismatched the line, the drivers, the interpolator and the tap
+buffers one at a time, which is the next step. The trim range of 12 ps each way cannot cover the
+spread as it stands.
