@@ -45,11 +45,16 @@ xcore ref_p ref_n vctrl vbn vbd vdd vdd 0
 + dum12p dum12n dum13p dum13n
 + core
 
+* A line cell and a driver outside the core carry the tail currents that the bench compares, because
+* the drawn core's devices cannot be probed. Their inputs are steered by ph16, like those of the core.
+xprobe_line ph16p ph16n probe_lp probe_ln vctrl vbn vdd 0 delay_cell
+xprobe_drive ph16p ph16n probe_dp probe_dn vctrl vbd vdd 0 tap_driver
+
 .control
 set num_threads=1
 save v(level) v(vctrl) v(vbn) v(vsense) v(vbd) v(vsensed) v(xbias.vrep) v(xbias.vdrep)
-save v(xcore.xd4.tail) v(xcore.xb4.tail) v(xcore.t0p) v(xcore.t0n) v(xcore.t4p) v(xcore.t4n) v(xcore.t8p) v(xcore.t8n)
-save @n.xcore.xd4.xtail.nsg13_lv_nmos[ids] @n.xcore.xb4.xtail.nsg13_lv_nmos[ids]
+save v(xprobe_line.tail) v(xprobe_drive.tail) v(xcore.t0p) v(xcore.t0n) v(xcore.t4p) v(xcore.t4n) v(xcore.t8p) v(xcore.t8n)
+save @n.xprobe_line.xtail.nsg13_lv_nmos[ids] @n.xprobe_drive.xtail.nsg13_lv_nmos[ids]
 
 * read the preset level
 op
@@ -117,14 +122,14 @@ set middle = $&middle
 foreach point $preset $middle $lock
   alter vctl dc = $point
   op
-  let line_current = @n.xcore.xd4.xtail.nsg13_lv_nmos[ids]
-  let driver_current = @n.xcore.xb4.xtail.nsg13_lv_nmos[ids]
+  let line_current = @n.xprobe_line.xtail.nsg13_lv_nmos[ids]
+  let driver_current = @n.xprobe_drive.xtail.nsg13_lv_nmos[ids]
   let ratio = driver_current / line_current
   let line_offset = 1000 * (v(xbias.vrep) - v(vctrl))
   let driver_offset = 1000 * (v(xbias.vdrep) - v(vctrl))
   echo "vctrl_v = $point"
-  echo "line_tail_v = $&v(xcore.xd4.tail)"
-  echo "driver_tail_v = $&v(xcore.xb4.tail)"
+  echo "line_tail_v = $&v(xprobe_line.tail)"
+  echo "driver_tail_v = $&v(xprobe_drive.tail)"
   echo "driver_ratio = $&ratio"
   echo "line_replica_offset_mv = $&line_offset"
   echo "driver_replica_offset_mv = $&driver_offset"
