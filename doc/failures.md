@@ -371,3 +371,20 @@ inverter against the trim node's slope) gives 3 to 4 ps a buffer, less than the 
 cause is not found yet. No run has yet mismatched the line, the drivers, the interpolator and the tap
 buffers one at a time, which is the next step. The trim range of 12 ps each way cannot cover the
 spread as it stands.
+
+## The bias bench probed devices inside the core
+
+The bias bench read the tail currents of line cell 4 and driver 4 inside the core, which the drawn
+core no longer names once every bench simulates it extracted, and ngspice refused the run. Fix: a
+line cell and a driver outside the core, on vbn and vbd and steered by ph16, carry the currents the
+bench compares.
+
+## With the drawn core the ss lock points fall below V_pre
+
+The extracted wiring slows the line, so at the ss corners it reaches one period only at a lower vctrl:
+the bias bench's search finds the lock point at 0.189 V at ss_cold and 0.223 V at ss_hot, below V_pre
+(0.244 V and 0.268 V), where the replica no longer follows vctrl and the driver ratio falls to 1.67
+(run build/lead/bias4). The preset then starts the line longer than a period, which the sequenced
+arming does not expect, and the loop settles 5.9 ps long at ss_cold and keeps returning to the preset
+at ss_hot. The core needs more drive against its real wiring, or a replica bias with more range, before
+the ss corners can lock.
