@@ -4,9 +4,9 @@ Design review
 The plan of costap was reviewed before design work by reviewers who had no part in it and worked
 concrete cases through it by hand. A second reading of the plan added three cases (S1 to S3), and
 simulation of the first cut added one more (N1). The first cut was then reviewed by reading its
-netlists and benches and by short runs at tt (F1 to F11, of which F1, F2, F3, F10 and F11 are
-repaired here and the rest are listed), and the whole-macro runs that followed found three more
-(W1 to W3). Each finding below names the case that fails, how
+netlists and benches and by short runs at tt (F1 to F11, of which F1 to F3, F6 to F8, F10 and F11
+are repaired here and F4 and F5 stay open), the whole-macro runs that followed found three more
+(W1 to W3), and drawing the core found two (L1 and L2). Each finding below names the case that fails, how
 serious it is, what was changed, and the test or run that covers it. "Listed" means the part is not
 built yet and stands in ``signoff/pending``.
 
@@ -185,7 +185,20 @@ built yet and stands in ``signoff/pending``.
      - major
      - 2 um precharge and second-clock pull-down; a replica that copies the latch's output path.
      - latch bench; captured checked for every hit in top and top_sweep
-   * - F6
+   * - F4
+     - Power-down current was 43.7 to 63.2 uA at 85 C against 5 uA, most of it from vddd.
+     - major
+     - An en-gated PMOS pulls the latch reference to vddd at once, and the standby bench takes the
+       current after 1 us with en low, once the trim plates have settled. 1.93 uA at tt and 0.36 uA
+       at the ss corners; at ff_cold the tails of the line and drivers still leak 7.85 uA in all.
+     - standby bench at every corner, with the current of each supply rail; ff_cold listed
+   * - F5
+     - The pump's static offset was trimmed for tt, so the span error moved with the corner.
+     - major
+     - Open. A pump with a follower on its dump node and a replica trim loop matched its currents
+       within 0.9% at DC but did not settle with the drivers' own bias and the extracted core, so it
+       was not taken. The ss arming misses one reference edge when the span at arming is close to T.
+     - line bench ``span_error_ps`` at every corner; listed
      - vbn carried about 0.65 pF, and the replica trailed vctrl by 49 to 71 mV during acquisition, so it
        entered 20 mV of vctrl 17.4 ns after en. The amplifier's tail got 47 uA of its 120.
      - major

@@ -94,41 +94,53 @@ set by the rising edges of the taps, which are the edges the loop and the trim a
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (no block is drawn yet), from one whole
-`signoff run signoff/costap.toml` through `.ci/run` on a clean clone of this work, except the
-bin-width plot, which is from a `signoff sim` run of top_sweep at tt on the same netlists. Rows that
-are not met are listed, with what was measured, in `signoff/pending`.
+Figures are from `signoff sim` runs with the drawn core extracted and every other block as a
+schematic with estimated wire loads. The run folders are named under each table; rows that are not
+met are listed, with what was measured, in `signoff/pending`. The sign-off itself (`.ci/run`) gives
+every row again at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| span, line span less T, ps | 4 | 3.02 | 55.1 (not locked) | 30.1 (not locked) | -7.5 (not locked) |
-| relock, cycles | 96 | 35 | none | none | none |
-| startup, ns | 12.5 | replica 63 mV off at 16 ns | 38 mV off | 13.73 | 61 mV off |
-| bias_phase_margin, deg (vctrl 0.30/0.50/0.70 V) | 45 | 134 / 84 / 77 | 87 / 78 / 39 | 93 / 81 / 61 | none / 87 / 82 |
-| trim_range_up, ps | at least 12 | 14.66 | 15.48 | 12.94 | 13.08 |
-| trim_range_down, ps | at least 12 | 15.59 | 20.70 | 16.85 | 13.13 |
-| trim_step, largest, ps | 1.5 | 1.04 | 1.47 | 1.29 | 0.99 |
-| trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 |
-| capture_sigma, ps (30 samples) | 2.5 | 2.01 | | | |
+| span, line span less T, ps | 4 | 0.77 | 5.89 | no settled span | 7.10 |
+| relock, cycles | 96 | 29 | none | none | none |
+| startup, ns | 12.5 | replica 20.1 mV off at 16 ns | 7.03 | 7.03 | buffer 32 not toggling at 16 ns |
+| bias_phase_margin, deg, least from V_pre to lock | 45 | 61.0 | 63.9 | 69.0 | 58.9 |
+| trim_range_up, ps | at least 12 | 14.75 | | | |
+| trim_range_down, ps | at least 12 | 15.64 | | | |
+| trim_step, largest, ps | 1.5 | 1.04 | | | |
+| trim_monotonic, reversals | 0 | 0 | | | |
+| function, wrong hits of 8 | 0 | 0 | | | |
 | function_sweep, wrong hits of 32 | 0 | 0 | | | |
-| function, wrong hits of 8 | 0 | 0 | none (loop restarts) | none (loop restarts) | 0 |
-| active_power, mW | 13 | 15.40 | | | |
-| powerdown_current at 85 C, uA | 5 | 81.6 | 69.8 | 69.8 | 98.9 |
-| supply_sensitivity (stretch), ps/mV | 0.2 | 0.22 | | | |
+| active_power, mW | 13 | 18.13 | | | |
+| powerdown_current at 85 C, uA | 5 | 1.93 | 0.36 | 0.36 | 7.85 |
+| tap_error (stretch), largest tap error, ps | 10 | 2.50 | | | |
 
-The line bench also prints the delay from each tap to its interpolated phase (132.0 to 134.4 ps at
-tt) and `phase_error_max_ps`, the largest distance of ph0 to ph32 from their ideal places (2.74 ps
-at tt, most of it the loop's span error at ph32). The supply figure is taken over four cycles on
-each side of a 10 mV step, and moves by about 0.1 ps/mV from run to run. The power of the sweep's
-locked window breaks down as follows at tt, in mW: line 1.58, tap drivers 2.85, dummy input stages
-0.70, tap buffers with their tees 8.10, bias and start-up 0.45, detector and pump 0.51, hit tree and
-latches 1.20. The standby figures are dominated by the latch reference capacitor, which is still
-charging from vddd through its upper leg in the bench's window after the supply ramp.
+Runs: line and startup build/lead/main_ls, bias build/lead/bias4, trim and function
+build/lead/ext_tt, standby build/lead/standby3, taps build/taps-mismatch-tt, all on the netlists of
+commit 52e2231 or later. The trim bench was not run at the other corners on these netlists; on the
+schematic core (sign-off of commit e7cb147) it met every trim row at all four corners, with 12.94 ps
+at ss_hot as the thinnest range and 1.47 ps at ss_cold as the largest step. capture_sigma was 2.01 ps
+in that sign-off; the latch has not changed since.
+
+At tt the line bench puts every phase within 1.60 ps of its place (`phase_error_max_ps`), the taps
+0 to 8 run 134.0 to 135.5 ps ahead of their phases, and the supply figure is 0.63 ps/mV against the
+0.2 ps/mV stretch goal. At the other corners the loop does not settle within 4 ps, for two reasons
+that `doc/failures.md` traces: the pump's static offset moves with the corner, and with the drawn
+core's real wiring the ss lock points fall below V_pre, where the replica bias no longer follows.
+
+Under mismatch the untrimmed tap errors at tt reach 15 to 38 ps over five seeds, against the 10 ps
+that the trim range can cover (`runs/taps-mismatch.md`). The crossed corners are recorded in
+`runs/crossed-corners.md`.
+
+The whole macro at tt with the drawn core (top_sweep, run build/lead/sweep_tt) captures all 32 sweep
+hits in their bins (function_sweep met) and draws 18.13 mW against the 13 mW limit: line 2.30, tap
+drivers 3.85, dummy input stages 0.72, tap buffers with their tees 8.14, bias and start-up 1.38,
+detector and pump 0.54, hit tree and latches 1.20 mW. The line and the drivers lock at a lower vctrl
+and a higher current against the drawn wiring, and the drivers' own bias costs about 0.9 mW.
 
 The untrimmed width of every bin as the latches see it, at mid-code, is printed by top and
-top_sweep. At tt it ranges from 22.2 to 26.1 ps in top_sweep, with the last bin of each
-interpolator group narrowest. `make plots` draws it from the last `make run`; the picture below is
-from the top_sweep run at tt on this commit's netlists:
+top_sweep. The picture below is from the top_sweep run at tt on the schematic core of commit
+e7cb147, before the core was drawn:
 
 ![Bin widths at the latches, top_sweep at tt](doc/bin_widths.png)
 
@@ -162,15 +174,19 @@ extracted core.
 |---|---|
 | line | core, bias, detector, pump, start-up, buffers 0, 24 and 32 each into a latch, a tee and 2 fF, input-stage loads on every other output; power-up with en low, enable, lock, 10 mV supply step |
 | startup | the same circuit for 16 ns from enable |
-| bias | replica-bias loop broken at the replica tail gate, with the line's tails as load |
+| bias | both replica-bias loops broken at their replica tail gates, with the core as load; V_pre from a copy of the preset generator, the lock point by a transient search, each loop at V_pre, half way and lock |
 | trim | one tap buffer on ph16 of the core at the lock vctrl that the run finds, into a latch, a tee and 2 fF; each of the 32 codes from its own operating point |
 | latch | one capture latch driven through a restoring inverter, capture point by bisection, rising and falling D |
 | top | whole macro from power-up, lock, 8 hits two cycles and 4 1/8 bins apart from 44 cycles after enable |
 | top_sweep | whole macro, lock, an 8-cycle power window with one hit from 40 cycles after enable, 32 hits one cycle and one bin apart |
-| standby | whole macro with en low |
+| standby | whole macro with en low for 1 us, the reference held until 990 ns; current over the last 8 ns, split by supply rail |
+| taps | whole macro without hits, locked at mid-code, the rising and falling edge of every tap buffer output against tap 0 |
 
-CPU seconds of ngspice's analysis in the same `.ci/run` (latch: the 30 samples added up, each
-sample's rising and falling bisections together):
+CPU seconds of ngspice's analysis in the `.ci/run` of commit e7cb147, on the schematic core and before
+the drivers got their own bias (latch: the 30 samples added up, each sample's rising and falling
+bisections together). Since then the standby bench takes about 75 CPU-s a corner, the taps bench
+about 890 CPU-s at tt (run build/taps-mismatch-tt), and the line bench with the drawn core 446 CPU-s
+at tt (run build/lead/main_ls):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
@@ -188,7 +204,7 @@ minutes on 8 cores. The longest single runs are top at ff_cold (24.2 CPU-minutes
 
 ## Simulation speed
 
-The whole macro holds 2652 MOS, 2051 cap_cmim and 413 rppd, against 3455 MOS in the first cut,
+The whole macro holds 2675 MOS in its schematic, counting each device with m once (the drawn core, 189 such devices, extracts to 288 MOS because every copy of m is drawn), against 3455 MOS in the first cut,
 although both ends of the interpolator and the 33 tees were added. A MOS costs about the same per
 Newton iteration whether it switches or not, so devices are merged wherever nothing needs them
 split:
@@ -214,14 +230,15 @@ top_sweep.
 ## Open work
 
 The real-number model, its agreement run, the code-density trim search with its bench, reset test
-and flow, the drawn core, the hit-sweep make target, the datasheet and the four planted faults are
-not built yet. `signoff/pending` lists them with every unmet row.
+and flow, the hit-sweep make target, the datasheet and the planted faults in the model and the logic
+are not built yet. `signoff/pending` lists them with every unmet row.
 
-The loop locks at tt only. At the other corners the pump's static offset, which is trimmed at tt,
-and the bias amplifier's lag during acquisition keep the loop from settling within 4 ps, and at
-ss_cold and ss_hot the lock-loss detector returns the loop to the preset once during acquisition.
-Active power is 2.4 mW over its limit, mostly in the tap drivers and the tap buffers' switching.
-The standby figure is dominated by the latch reference capacitor charging after the supply ramp.
+The loop settles within 4 ps at tt only. The pump's static offset moves with the corner, and with
+the drawn core the ss lock points fall below V_pre, so the core needs more drive against its real
+wiring or the replica bias more range. Power-down current misses at ff_cold from the leakage of the
+0.3 um tails, for which an en-gated footer is the next step. Active power was 2.4 mW over its limit
+before the drivers' own bias added about 0.6 mW. Untrimmed tap errors under mismatch are three to
+four times what the trim range covers, and their cause is not separated yet.
 
 ## Project layout
 
@@ -230,6 +247,8 @@ The standby figure is dominated by the latch reference capacitor charging after 
 | `cells/` | One SPICE subcircuit a block; `cells/gen/` generates the interpolator, core and top level |
 | `benches/` | ngspice decks; `benches/gen/` generates the loop and whole-macro decks |
 | `scripts/` | The project's own measurements in Tcl (edges, span, relock, start-up, capture decoding, bin widths, trim figures, latch bisection, CPU time) and the bin-width plot |
-| `tests/` | Tests of those measurements, run by `tclsh tests/run.tcl` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Tests of those measurements, run by `tclsh tests/run.tcl`, and the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations (the macro and the drawn core), the locked limits and the pending list |
+| `layout/` | The core's layout script for Magic, the GDS fix-up for rppd and the layout plot |
+| `runs/` | Records of runs outside CI: taps under mismatch, crossed corners and their configuration |
 | `doc/` | Design review table, design failure notes and plots |
