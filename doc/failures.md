@@ -233,18 +233,31 @@ a range_up of 9.76 ps at ss_hot against 12.80 ps on the next. Fix: the trim benc
 second edge after 1.95 ns, and at ff_cold it steps 5 ps, because at 10 ps the line moved 0.66 ps
 from code to code.
 
-## Active power is 15.4 mW against 13 mW
+## Active power is 18.1 mW against 13 mW
 
-In the locked window of the sweep at tt the macro draws 15.40 mW: line 1.58, tap drivers 2.85, dummy
-input stages 0.70, tap buffers with their tees 8.10, bias and start-up 0.45, detector and pump 0.51,
-hit tree and latches 1.20 mW. The power plan held no tap drivers, which the line needed to keep
-from latching, and the 13 drivers at twice a line cell's current take 2.85 mW. Each tap buffer draws
-245 uW against 190 uW in the plan, because its trim node carries about 42 fF at mid-code against
-25 fF, and the input stage and inverters switch another 100 uA.
+In the locked window of the sweep at tt the macro first drew 15.40 mW on the schematic core: line
+1.58, tap drivers 2.85, dummy input stages 0.70, tap buffers with their tees 8.10, bias and start-up
+0.45, detector and pump 0.51, hit tree and latches 1.20 mW. The power plan held no tap drivers, and
+each tap buffer draws about 240 uW against 190 uW in the plan. With the drivers on their own bias
+and the core drawn it draws 18.13 mW (run build/lead/sweep_tt): line 2.30, drivers 3.85, bias and
+start-up 1.38 mW, the rest as before. The line and drivers lock at a lower vctrl and a higher current
+against the drawn wiring, and the drivers' replica and amplifiers cost about 0.9 mW.
 
-Attempts so far: none of the levers has been tried in circuit yet. The next ones are the drivers'
-current against a higher unit resistance in the interpolator, a lower tail current in the 47 input
-stages, and the trim node's fixed capacitance.
+A scratch bench of one buffer on a locked line at tt (build/lead/pw) splits its 198.6 uA at mid-code
+into the input stage 41.9, the first inverter 10.8, the taper and drive inverters 47.0, the trim
+node 67.6 and the output node 31.3 uA. The trim node switches 44 fF at mid-code, of which 18 fF are
+the devices and wiring on it and 13 fF come from the switched-off bank through the parasitics of its
+middle and bottom plates. The input stage's tail, a 1 um by 2 um NMOS with its gate at vdd, sits in
+triode and averages 42 uA at tt although it carries 16 uA at rest.
+
+Attempt 1 (scratch only): the input-stage tail as a 0.7 um by 0.3 um NMOS on a bias node. The stage
+current fell from 41.9 to 14.3 uA at tt and from 34.8 to 20.1 uA at ss_cold, the buffer from 177.8
+to 151.7 uA at code 0, about 1.5 mW over the 47 input stages, with the trim range at tt unchanged
+(30.2 against 30.4 ps from code 0 to 31) and 6 ps less at ss_cold. It is not in the design, because
+it needs a bias line of its own to the 47 stages, and tying them to vbn would load and disturb the
+line's bias. No other lever has been tried in circuit yet; the next ones are that bias line, the
+drivers' current against a higher unit resistance in the interpolator, and the trim bank's
+off-state capacitance.
 
 ## A relative tolerance of 1e-3 moved the locked line by 0.4 ps
 
