@@ -186,7 +186,9 @@ CPU seconds of ngspice's analysis in the `.ci/run` of commit e7cb147, on the sch
 the drivers got their own bias (latch: the 30 samples added up, each sample's rising and falling
 bisections together). Since then the standby bench takes about 75 CPU-s a corner, the taps bench
 about 890 CPU-s at tt (run build/taps-mismatch-tt), and the line bench with the drawn core 446 CPU-s
-at tt (run build/lead/main_ls):
+at tt (run build/lead/main_ls). In the `.ci/run` of commit b6883b6, with the drawn core, top at
+ff_cold took 1530 CPU-s (31.1 CPU-s per simulated ns), 30 s over the 25 CPU-minute budget, and gave
+0 wrong hits of 8:
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
