@@ -105,11 +105,11 @@ every row again at every corner.
 | relock, cycles | 96 | 29 | none | none | none |
 | startup, ns | 12.5 | replica 20.1 mV off at 16 ns | 7.03 | 7.03 | buffer 32 not toggling at 16 ns |
 | bias_phase_margin, deg, least from V_pre to lock | 45 | 61.0 | 63.9 | 69.0 | 58.9 |
-| trim_range_up, ps | at least 12 | 14.75 | | | |
-| trim_range_down, ps | at least 12 | 15.64 | | | |
-| trim_step, largest, ps | 1.5 | 1.04 | | | |
-| trim_monotonic, reversals | 0 | 0 | | | |
-| function, wrong hits of 8 | 0 | 0 | | | |
+| trim_range_up, ps | at least 12 | 14.75 | 15.85 | 13.89 | 13.00 |
+| trim_range_down, ps | at least 12 | 15.64 | 20.90 | 17.54 | 13.18 |
+| trim_step, largest, ps | 1.5 | 1.04 | 1.49 | 1.31 | 0.97 |
+| trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 |
+| function, wrong hits of 8 | 0 | 0 | 1 | no single bin | 0 |
 | function_sweep, wrong hits of 32 | 0 | 0 | | | |
 | active_power, mW | 13 | 18.13 | | | |
 | powerdown_current at 85 C, uA | 5 | 1.93 | 0.36 | 0.36 | 7.85 |
@@ -117,10 +117,10 @@ every row again at every corner.
 
 Runs: line and startup build/lead/main_ls, bias build/lead/bias4, trim and function
 build/lead/ext_tt, standby build/lead/standby3, taps build/taps-mismatch-tt, all on the netlists of
-commit 52e2231 or later. The trim bench was not run at the other corners on these netlists; on the
-schematic core (sign-off of commit e7cb147) it met every trim row at all four corners, with 12.94 ps
-at ss_hot as the thinnest range and 1.47 ps at ss_cold as the largest step. capture_sigma was 2.01 ps
-in that sign-off; the latch has not changed since.
+commit 52e2231 or later; the trim and function figures at ss_cold, ss_hot and ff_cold are from the
+`.ci/run` of commit b6883b6. The largest trim step, 1.49 ps at ss_cold, leaves almost no margin.
+capture_sigma was 2.01 ps in the sign-off of commit e7cb147, and passed again in that of b6883b6;
+the latch has not changed.
 
 At tt the line bench puts every phase within 1.60 ps of its place (`phase_error_max_ps`), the taps
 0 to 8 run 134.0 to 135.5 ps ahead of their phases, and the supply figure is 0.63 ps/mV against the
