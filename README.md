@@ -113,14 +113,13 @@ every row again at every corner.
 | function_sweep, wrong hits of 32 | 0 | 0 | | | |
 | active_power, mW | 13 | 18.13 | | | |
 | powerdown_current at 85 C, uA | 5 | 1.93 | 0.36 | 0.36 | 7.85 |
-| tap_error (stretch), largest tap error, ps | 10 | 2.50 | | | |
+| tap_error (stretch), largest tap error, ps | 10 | 2.50 | 12.47 | | |
 
 Runs: line and startup build/lead/main_ls, bias build/lead/bias4, trim and function
 build/lead/ext_tt, standby build/lead/standby3, taps build/taps-mismatch-tt, all on the netlists of
 commit 52e2231 or later; the trim and function figures at ss_cold, ss_hot and ff_cold are from the
 `.ci/run` of commit b6883b6. The largest trim step, 1.49 ps at ss_cold, leaves almost no margin.
-capture_sigma was 2.01 ps in the sign-off of commit e7cb147, and passed again in that of b6883b6;
-the latch has not changed.
+capture_sigma came out 2.14 ps over its 30 samples in that sign-off (limit 2.5 ps).
 
 At tt the line bench puts every phase within 1.60 ps of its place (`phase_error_max_ps`), the taps
 0 to 8 run 134.0 to 135.5 ps ahead of their phases, and the supply figure is 0.63 ps/mV against the
