@@ -181,27 +181,27 @@ extracted core.
 | standby | whole macro with en low for 1 us, the reference held until 990 ns; current over the last 8 ns, split by supply rail |
 | taps | whole macro without hits, locked at mid-code, the rising and falling edge of every tap buffer output against tap 0 |
 
-CPU seconds of ngspice's analysis in the `.ci/run` of commit e7cb147, on the schematic core and before
-the drivers got their own bias (latch: the 30 samples added up, each sample's rising and falling
-bisections together). Since then the standby bench takes about 75 CPU-s a corner, the taps bench
-about 890 CPU-s at tt (run build/taps-mismatch-tt), and the line bench with the drawn core 446 CPU-s
-at tt (run build/lead/main_ls). In the `.ci/run` of commit b6883b6, with the drawn core, top at
-ff_cold took 1530 CPU-s (31.1 CPU-s per simulated ns), 30 s over the 25 CPU-minute budget, and gave
-0 wrong hits of 8:
+CPU seconds of ngspice's analysis in the `.ci/run` of commit b6883b6, with the drawn core extracted
+(latch: the 30 samples added up, each sample's rising and falling bisections together; taps at tt and
+ss_cold only; the arming fault reruns the line bench at every corner):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| line | 435 | 416 | 407 | 562 | 1820 |
-| startup | 99 | 99 | 98 | 118 | 414 |
-| bias | 1 | 1 | 1 | 1 | 4 |
-| trim | 820 | 840 | 955 | 827 | 3442 |
-| latch (30 samples) | 624 | | | | 624 |
-| top | 929 | 817 | 792 | 1452 | 3990 |
-| top_sweep | 1346 | | | | 1346 |
-| standby | 136 | 140 | 115 | 111 | 502 |
+| line | 450 | 425 | 422 | 616 | 1912 |
+| startup | 107 | 94 | 96 | 122 | 418 |
+| bias | 60 | 51 | 41 | 75 | 227 |
+| trim | 926 | 1097 | 949 | 947 | 3919 |
+| latch (30 samples) | 520 | | | | 520 |
+| top | 979 | 799 | 811 | 1530 | 4118 |
+| top_sweep | 1421 | | | | 1421 |
+| standby | 69 | 86 | 78 | 74 | 307 |
+| taps | 852 | 699 | | | 1551 |
+| arming fault (line) | | | | | 1767 |
+| core: line, extracted core | 433 | 449 | 427 | 600 | 1909 |
 
-The benches add up to 12142 CPU-s, about 202 CPU-minutes, and the whole `.ci/run` took 42
-minutes on 8 cores. The longest single runs are top at ff_cold (24.2 CPU-minutes) and top_sweep at tt (22.4).
+The benches add up to 17568 CPU-s, about 293 CPU-minutes, and the whole `.ci/run` took about 67
+minutes on 8 cores. The longest single run is top at ff_cold, 1530 CPU-s (31.1 CPU-s per simulated
+ns), 30 s over the 25 CPU-minute budget for a whole-macro bench.
 
 ## Simulation speed
 
