@@ -110,6 +110,7 @@ proc main {folder} {
     # Count the relock cycles, judged only with the line locked within 4 ps. A line that has not
     # locked gets no relock figure and none of the locked-line figures below, so those rows fail.
     if {[catch {relock::cycles $errors 2.0 4.0 -tail 8} relock]} {
+        if {![string match "line not*" $relock]} { error $relock }
         puts "relock and the locked-line figures are not given: $relock"
         return
     }
