@@ -199,6 +199,7 @@ built yet and stands in ``signoff/pending``.
        within 0.9% at DC but did not settle with the drivers' own bias and the extracted core, so it
        was not taken. The ss arming misses one reference edge when the span at arming is close to T.
      - line bench ``span_error_ps`` at every corner; listed
+   * - F6
      - vbn carried about 0.65 pF, and the replica trailed vctrl by 49 to 71 mV during acquisition, so it
        entered 20 mV of vctrl 17.4 ns after en. The amplifier's tail got 47 uA of its 120.
      - major

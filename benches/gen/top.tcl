@@ -87,11 +87,12 @@ switch $kind {
         set stop [ns [expr {$enable + 56 * $period}]]
     }
     top {
-        # step 4 1/8 bins a hit, so the eight hits sample every eighth of a bin
-        set step [expr {2 * $period + 4.125 * $period / 32}]
+        # Step one cycle and 4 1/8 bins a hit, so the eight hits sample every eighth of a bin. Each
+        # hit is high for 300 ps, as in the sweep, so the latches have 0.5 ns to recover.
+        set step [expr {$period + 4.125 * $period / 32}]
         set first [expr {$enable + 44 * $period}]
         puts "ven en_src 0 pwl(0 0 2n 0 2.03n {vdd})"
-        puts "vhit hit_src 0 pulse(0 {vddd} [ns $first] 30p 30p 570p [ps $step] 8)"
+        puts "vhit hit_src 0 pulse(0 {vddd} [ns $first] 30p 30p 270p [ps $step] 8)"
         set stop [ns [expr {$first + 7 * $step + 1.2e-9}]]
     }
     top_sweep {
