@@ -176,7 +176,7 @@ extracted core.
 | bias | both replica-bias loops broken at their replica tail gates, with the core as load; V_pre from a copy of the preset generator, the lock point by a transient search, each loop at V_pre, half way and lock |
 | trim | one tap buffer on ph16 of the core at the lock vctrl that the run finds, into a latch, a tee and 2 fF; each of the 32 codes from its own operating point |
 | latch | one capture latch driven through a restoring inverter, capture point by bisection, rising and falling D |
-| top | whole macro from power-up, lock, 8 hits two cycles and 4 1/8 bins apart from 44 cycles after enable |
+| top | whole macro from power-up, lock, 8 hits one cycle and 4 1/8 bins apart from 44 cycles after enable |
 | top_sweep | whole macro, lock, an 8-cycle power window with one hit from 40 cycles after enable, 32 hits one cycle and one bin apart |
 | standby | whole macro with en low for 1 us, the reference held until 990 ns; current over the last 8 ns, split by supply rail |
 | taps | whole macro without hits, locked at mid-code, the rising and falling edge of every tap buffer output against tap 0 |
@@ -222,8 +222,9 @@ split:
   to phase delay by at most 0.13 ps and the span error by 0.14 ps (3.02 against 2.88 ps). A
   tolerance of 1e-3 took no less time (413 CPU-s) and moved the span error by 0.42 ps and ph32 - ph0
   by 0.30 ps, so it was not taken, although on the first cut it had stayed within 0.12 ps.
-- In top, hits start 44 cycles after enable instead of 55, and the sweep hits come one cycle and one
-  bin apart instead of two cycles.
+- In top, hits start 44 cycles after enable instead of 55 and come one cycle and 4 1/8 bins apart
+  instead of two cycles (725 CPU-s at tt against 979, run build/lead/top1c_tt, 0 wrong of 8), and
+  the sweep hits come one cycle and one bin apart instead of two cycles.
 
 In the same `.ci/run` the whole macro ran at 18.9 CPU-s per simulated ns at tt in top and 20.3 in
 top_sweep.
