@@ -130,6 +130,10 @@ foreach point $preset $middle $lock
   echo "vctrl_v = $point"
   echo "line_tail_v = $&v(xprobe_line.tail)"
   echo "driver_tail_v = $&v(xprobe_drive.tail)"
+  let line_ua = 1e6 * line_current
+  let driver_ua = 1e6 * driver_current
+  echo "line_tail_ua = $&line_ua"
+  echo "driver_tail_ua = $&driver_ua"
   echo "driver_ratio = $&ratio"
   echo "line_replica_offset_mv = $&line_offset"
   echo "driver_replica_offset_mv = $&driver_offset"

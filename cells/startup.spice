@@ -19,12 +19,17 @@ xdum_n vss ref vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4
 * (not "two reference edges without a feedback edge": 1 ps of jitter around a locked edge trips that)
 * The falling reference edge comes only 0.4 T after the rising one, because the tap buffer's output
 * is high for about 310 ps, and the detector's up pulse at lock lasts about 190 ps. Sampled on that
-* edge, up was caught still high in some locked cycles, so the sample is delayed by about 100 ps.
+* edge, up was caught still high in some locked cycles, so the sample is delayed, by 210 ps at tt,
+* 150 ps at ff_cold and 320 ps at the ss corners.
 xdly_a refd refb vdd vss sg13g2_inv_1
-xdly_r refd refr vss rppd w=0.5u l=40u b=0
-* 40 um: 21 kohm into 5 fF, about 100 ps with the two inverters
+xdly_r refd refr vss rppd w=0.5u l=12u b=0
+* 12 um, 6 kohm: with 21 kohm the delayed node stayed below the threshold at the ss corners, the
+* flop lost its clock and held lost high, and the loop never restarted. The last two inverters
+* restore a full-swing clock.
 xdly_c refr vss cap_cmim w=1.8u l=1.8u
-xdly_b refbl refr vdd vss sg13g2_inv_1
+xdly_b refbr refr vdd vss sg13g2_inv_1
+xdly_d refbd refbr vdd vss sg13g2_inv_1
+xdly_e refbl refbd vdd vss sg13g2_inv_1
 xlost lost lostb refbl up en vdd vss sg13g2_dfrbp_1
 
 * Count feedback edges. The pump is enabled after 2, while the preset still holds vctrl against
@@ -80,6 +85,7 @@ cw_sqb sqb vss 0.5f
 cw_en_ref en_ref vss 2f
 cw_en_fb en_fb vss 2f
 cw_pump pump_en vss 3f
+cw_refbr refbr vss 1f
 cw_refbl refbl vss 1f
 .ends startup
 

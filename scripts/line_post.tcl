@@ -97,6 +97,14 @@ proc main {folder} {
     }
     puts "span error per cycle in ps: [join [lmap e $errors {expr {$e eq "none" ? "none" : [format %.2f $e]}}] { }]"
 
+    # A start-up that stalled leaves the pump off and vctrl where it was, and that span is no lock.
+    set pump [waves::column $data v(pump_en)]
+    set window [expr {$start + ($cycles - 8) * $period}]
+    set stops [lmap t [waves::crossings $time $pump $half fall] {expr {$t > $window ? $t : [continue]}}]
+    if {[waves::value_at $time $pump $window] < $half || [llength $stops] > 0} {
+        error "line not locked: the pump is off in the last 8 cycles"
+    }
+
     # take the span error over the last 8 cycles, which every one of them must give
     set settled 0.0
     set cycle [expr {[llength $errors] - 8}]

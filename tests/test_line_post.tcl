@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] synthetic.tcl]
 #
 # Tap k leads its phase 4k by 100 + k ps, bin 24 moves 2 ps after the supply step, and bumps
 # moves single phases (name and seconds).
-proc record {path {drop ""} {bumps {}} {settled 2.5e-12}} {
+proc record {path {drop ""} {bumps {}} {settled 2.5e-12} {pump {0.0 0.0 5e-9 0.0 5.03e-9 1.2}}} {
     global period
     set start 2e-9
     set step 80e-9
@@ -23,6 +23,7 @@ proc record {path {drop ""} {bumps {}} {settled 2.5e-12}} {
     dict set columns v(en) [sample [list 0.0 0.0 $start 0.0 [expr {$start + 30e-12}] 1.2] $grid]
     dict set columns v(vctrl) [sample {0.0 0.4} $grid]
     dict set columns v(vbn) [sample {0.0 0.6} $grid]
+    dict set columns v(pump_en) [sample $pump $grid]
     dict set columns vrep [sample [list 0.0 0.45 10e-9 0.45 10.1e-9 0.405] $grid]
 
     # place the edges of each cycle after enable
@@ -102,6 +103,17 @@ set figures [post $long]
 check_close line_post.unlocked_span {dict get $figures span_error_ps} 13.0 0.05
 check line_post.unlocked_no_relock {dict exists $figures relock_cycles} 0
 check line_post.unlocked_no_phase_error {dict exists $figures phase_error_max_ps} 0
+
+# Refuse a span taken with the pump off at the end, but not one after an earlier restart
+set stalled [folder pump_off]
+record [file join $stalled line.txt] "" {} 2.5e-12 {0.0 0.0 5e-9 0.0 5.03e-9 1.2 72e-9 1.2 72.03e-9 0.0}
+check_error line_post.pump_off {post $stalled} "*line not locked: the pump is off*"
+set never [folder pump_never]
+record [file join $never line.txt] "" {} 2.5e-12 {0.0 0.0}
+check_error line_post.pump_never {post $never} "*line not locked: the pump is off*"
+set restarted [folder pump_restarted]
+record [file join $restarted line.txt] "" {} 2.5e-12 {0.0 0.0 5e-9 0.0 5.03e-9 1.2 30e-9 1.2 30.03e-9 0.0 31e-9 0.0 31.03e-9 1.2}
+check_close line_post.pump_restarted {dict get [post $restarted] span_error_ps} 3.5 0.05
 set dead [folder dead]
 record [file join $dead line.txt] ph16
 check_error line_post.dead_phase {post $dead} "*line not locked*has no edge*"
