@@ -70,3 +70,14 @@ proc taps::worst {errors} {
     }
     return $worst
 }
+
+# Give half the spread of the errors of the first count taps, which a trim centred on their
+# midrange must cover
+proc taps::half_spread {errors count} {
+    if {[llength $errors] < $count || $count < 2} {
+        error "taps: [llength $errors] errors, need $count"
+    }
+    set values [waves::numbers [lrange $errors 0 [expr {$count - 1}]] "tap error"]
+    set sorted [lsort -real $values]
+    return [expr {([lindex $sorted end] - [lindex $sorted 0]) / 2}]
+}

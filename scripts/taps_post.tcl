@@ -49,6 +49,9 @@ proc main {folder} {
     puts "tap_error_max_ps = [format %.4g [expr {abs([taps::worst $errors]) * 1e12}]]"
     puts "tap_error_worst_ps = [format %.4g [expr {[taps::worst $errors] * 1e12}]]"
     puts "tap_fall_error_max_ps = [format %.4g [expr {abs([taps::worst $fall_errors]) * 1e12}]]"
+
+    # print the spread that the trim must cover about the midrange of the 32 bin edges
+    puts "tap_error_half_spread_ps = [format %.4g [expr {[taps::half_spread $errors 32] * 1e12}]]"
 }
 
 waves::post taps_post main

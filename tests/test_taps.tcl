@@ -45,6 +45,16 @@ set garbled [lreplace $straight 3 3 {1e-9 x}]
 check_error taps.positions.garbled {taps::positions $garbled 0.9e-9 $period 4} "*"
 check_error taps.worst.empty {taps::worst {}} "*no errors*"
 
+# Take half the spread over the bin edges, in both orders, and leave tap 32 out
+set errors [taps::errors [taps::positions [edges 1e-9 6 {5 3e-12 20 -4e-12}] 0.9e-9 $period 4] $period]
+check_close taps.half_spread.late_first {taps::half_spread $errors 32} 3.5e-12 1e-16
+set errors [taps::errors [taps::positions [edges 1e-9 6 {5 -4e-12 20 3e-12}] 0.9e-9 $period 4] $period]
+check_close taps.half_spread.early_first {taps::half_spread $errors 32} 3.5e-12 1e-16
+set errors [taps::errors [taps::positions [edges 1e-9 6 {7 2e-12 32 9e-12}] 0.9e-9 $period 4] $period]
+check_close taps.half_spread.no_tap_32 {taps::half_spread $errors 32} 1e-12 1e-16
+check_error taps.half_spread.short {taps::half_spread {0 1e-12} 32} "*need 32*"
+check_error taps.half_spread.garbled {taps::half_spread [lreplace $errors 3 3 x] 32} "*"
+
 # Write a taps record with rising edges offset by tap
 proc record {path offsets drift} {
     global period bin
@@ -74,6 +84,7 @@ check_close taps_post.worst_sign {dict get $figures tap_error_worst_ps} 6 0.05
 check_close taps_post.early {dict get $figures tap30_error_ps} -2 0.05
 check_close taps_post.position {dict get $figures tap16_ps} [expr {$period / 2 * 1e12}] 0.05
 check_close taps_post.fall {dict get $figures tap_fall_error_max_ps} 6 0.05
+check_close taps_post.half_spread {dict get $figures tap_error_half_spread_ps} 4 0.05
 
 # Refuse a record that has not settled, and missing or garbled records
 set moving [folder taps_moving]
