@@ -195,9 +195,10 @@ built yet and stands in ``signoff/pending``.
    * - F5
      - The pump's static offset was trimmed for tt, so the span error moved with the corner.
      - major
-     - Open. A pump with a follower on its dump node and a replica trim loop matched its currents
-       within 0.9% at DC but did not settle with the drivers' own bias and the extracted core, so it
-       was not taken. The ss arming misses one reference edge when the span at arming is close to T.
+     - Open after five recorded attempts (doc/failures.md): a tt trim, a follower and replica trim
+       loop, a line cell with twice the drive, a servo on the dump node and a faster detector output.
+       With the drawn core the preset span runs from 1.21 T at ss_cold to 0.41 T at ff_cold, and the
+       ss lock points lie below V_pre.
      - line bench ``span_error_ps`` at every corner; listed
    * - F6
      - vbn carried about 0.65 pF, and the replica trailed vctrl by 49 to 71 mV during acquisition, so it
@@ -221,6 +222,27 @@ built yet and stands in ``signoff/pending``.
      - The bench finds V_pre from a copy of the preset generator and the lock point by a short
        transient search, and prints both loops at V_pre, half way and lock.
      - bias bench at every corner
+   * - W4
+     - The lock-loss flop's delayed clock, 21 kohm into 5 fF, did not reach the inverter's threshold
+       at the ss corners, so the flop held lost high and the pump stayed off for good.
+     - blocker
+     - 6 kohm with two more inverters, sampling 150 to 320 ps after the falling reference edge.
+     - line bench at the ss corners (the loop now returns to the preset and tries again) and at tt
+       (0.74 ps, relock 29)
+   * - W5
+     - The line bench gave a span for a loop whose pump had been off since 24 ns (5.89 ps at
+       ss_cold).
+     - major
+     - line_post refuses a record with the pump off in the last eight cycles.
+     - tests ``line_post.pump_off``, ``pump_never`` and ``pump_restarted``
+   * - M1
+     - Under mismatch the untrimmed tap errors reach 15 to 38 ps at tt, from the tap buffers, the
+       line cells, the tap drivers and the detector and pump path together.
+     - major
+     - Open. Each block's share is measured (doc/failures.md); sizing the buffer alone would take
+       three times its power.
+     - taps bench at five seeds (``make taps-mismatch``), ``tap_error_max_ps`` and
+       ``tap_error_half_spread_ps``; listed
    * - L1
      - In the first drawn core the p and n tap nets coupled unequally into vbn and vctrl, and the tap
        delay fell from 137 to 124 ps along the line.

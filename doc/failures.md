@@ -255,9 +255,21 @@ current fell from 41.9 to 14.3 uA at tt and from 34.8 to 20.1 uA at ss_cold, the
 to 151.7 uA at code 0, about 1.5 mW over the 47 input stages, with the trim range at tt unchanged
 (30.2 against 30.4 ps from code 0 to 31) and 6 ps less at ss_cold. It is not in the design, because
 it needs a bias line of its own to the 47 stages, and tying them to vbn would load and disturb the
-line's bias. No other lever has been tried in circuit yet; the next ones are that bias line, the
-drivers' current against a higher unit resistance in the interpolator, and the trim bank's
-off-state capacitance.
+line's bias. Attempt 2: one leak device per trim bit instead of 2^k. The buffer fell from 202.7 to 193.6 uA,
+about 0.36 mW over 33 buffers, but at ss_cold the trim step reached 1.90 ps at codes 7 to 8 (range 18.8
+and 26.3 ps, no reversals, run build/taps/trim1_ss_cold), because each bit's off-state parasitic had
+scaled with its weight and the upper bits then weighed more than binary. Not taken.
+
+Attempt 3: the 14 dummy outputs loaded by 1.7 um by 0.3 um NMOS capacitors instead of powered input
+stages. It saves 0.72 mW and leaves the trim at ss_cold unchanged (15.96 and 20.97 ps, step 1.49 ps,
+run build/taps/trim2_ss_cold), but in the open-loop macro at tt the interior taps sat 5 ps early
+against taps 0 and 32, and with 1.0 and 0.6 um capacitors the span moved 6 and 10 ps and a tilt of
+about 4 ps was left (runs build/taps/blk/pw_after, pw_w1.0, pw_w0.6). A powered stage kicks its input
+node as the real buffers kick theirs, and a capacitor does not. Not taken.
+
+The line cell with twice the drive (the loop's attempt 3 below) would take 0.36 mW more in the line
+and 1.66 mW less in the drivers at tt, but it did not lock. The input-stage bias line (attempt 1)
+and the drivers' current against a higher unit resistance are the levers still untried in the macro.
 
 ## A relative tolerance of 1e-3 moved the locked line by 0.4 ps
 
@@ -373,17 +385,94 @@ above +100 ps at ss_cold, run merged_line), so this pump was not taken. Arming b
 from flops on the rising reference edge removed the ss kick, but at ff_cold, whose preset span is
 0.35 T, the line locked at a harmonic (0.22 T).
 
+Attempt 3: the line cell with twice the drive (3.6 um loads, an 8 um m=2 tail, the line replica
+as one full side). The drawn core grew from 38117 to 41780 um2 and kept DRC and LVS clean. The lock
+points rose to 0.286, 0.329, 0.540 and 0.726 V at ss_cold, ss_hot, tt and ff_cold, and the span at
+V_pre fell to 0.83, 0.80, 0.455 and 0.29 T (bias bench, run build/loop/bias1). But vbn carried twice
+the gate load, so the replica trailed vctrl by up to 176 mV, buffer 32 stopped at the ss corners and
+the line settled 281 and 283 ps off there (run build/loop/line1); at tt and ff_cold the bias was
+railed at V_pre and the loop never acquired (424 and 616 ps, run build/loop/line3). More drive moves
+every corner's lock point by about the same amount and does not narrow the 2.9 to 1 spread of the
+preset span over the corners (1.21 T at ss_cold to 0.41 T at ff_cold on the drawn core), which the
+sequenced arming needs below T and not far below it. Not taken.
+
+Attempt 4: a slow PMOS-input amplifier and an NMOS sink servo the dump node to vctrl (8 MOS and a
+20 fF MIM, scratch decks of the pump and detector alone with vctrl held, build/loop/pump). The dump
+node came within 3 mV of vctrl at every corner, but at the drawn core's lock points the static offset
+went from +0.2 to +16.1 ps at tt and from -123 to -54 ps at ss_cold. The tt-trimmed dump offset had
+been cancelling charge from the detector's slow up and down edges (about 50 ps from 10% to 90%):
+with ideal pulses, 30 ps edges put -0.04 fC a cycle on vctrl and 60 ps edges -0.25 fC. Not taken.
+
+Attempt 5: the detector's outputs from one shared first inverter with stronger last stages (4 more
+MOS, scratch). The reset pulse fell from 143.5 to 108.4 ps at tt, from 94.7 to 73.3 ps at ff_cold and
+from 218.5 to 165.3 ps at ss_hot. Together with attempt 4 the offset came out -5.35 ps at tt, +3.98
+ps at ff_cold, -41.6 ps at ss_hot and -42.0 ps at ss_cold. Not taken, because it is worse than the
+0.77 ps of the present pump at tt.
+
+What is left: a dump node held at vctrl, up and down edges of about 30 ps at the pump or switches
+that do not care about the edge rate, a sink that still copies below 0.3 V, and a preset that follows
+the line's real delay with its wiring, all at once over lock points of 0.19 to 0.65 V.
+
+## The lock-loss flop lost its clock at the ss corners
+
+The lock-loss flop samples up through a delayed reference clock, 21 kohm of rppd into 5 fF between
+two inverters. At the ss corners the short high time of the reference did not carry the delayed node
+past the inverter's threshold, so its output stayed between 0.35 and 0.5 V, the flop held lost high
+and the pump stayed off for good (run build/loop/dbg5). Fix: 6 kohm with two more inverters, which
+sample 209 ps after the falling reference edge at tt, 147 ps at ff_cold and 310 to 318 ps at the ss
+corners (line bench, runs build/loop/line7 and line8).
+
+## The ss_cold span of 5.89 ps was a stalled start-up
+
+The line bench took the span from the last eight cycles whatever the pump did, and at ss_cold the
+pump had been off since about 24 ns, so 5.89 ps was only where vctrl had been left (run
+build/lead/main_ls). Fix: line_post refuses a record whose pump is off in the last eight cycles,
+with its own tests.
+
+## Buffer 32 misses edges at ss_hot during acquisition
+
+At ss_hot during acquisition ph32 still swings 0.4 V each way, but the buffer's input stage gives a
+slow triangle from 0.22 to 0.80 V, the first inverter's output stays low for only about 150 ps and
+the trim node reaches only 0.52 V, so tap 32 stays high from 25 to 28.5 ns (run build/loop/dbg1, and
+build/lead/main_ls). Without feedback edges up stays high and the lock-loss flop restarts the loop.
+Open, with the line's speed at the ss corners.
+
 ## Untrimmed tap errors under mismatch reach 38 ps
 
 The taps bench at tt gives a largest tap error of 2.5 ps without mismatch and 15 to 38 ps over five
-mismatch seeds (runs/taps-mismatch.md). Part of the spread is local: tap 1 alone moves against tap 0
-with a sigma of 8.5 ps over the seeds, and neighbouring taps differ by up to 11 ps. Part wanders along
-the line over many taps. A rough budget of the tap buffer (pair and mirror offset against the input
-slope, the first inverter's threshold against the slow stage node, the rppd and the restoring
-inverter against the trim node's slope) gives 3 to 4 ps a buffer, less than the local part, so the
-cause is not found yet. No run has yet mismatched the line, the drivers, the interpolator and the tap
-buffers one at a time, which is the next step. The trim range of 12 ps each way cannot cover the
-spread as it stands.
+mismatch seeds (runs/taps-mismatch.md); half the spread about the midrange of the 32 errors, which a
+trim search centred there must cover, is 13.9 to 21.9 ps. The trim range of 12 ps each way cannot
+cover it.
+
+The shares were taken from scratch decks built from those runs, with the loop opened at the tt lock
+vctrl, the latches replaced by 3 fF and mismatch on in one block at a time (16 ns, about 160 CPU-s a
+run, build/taps/blk). With every block mismatched, seed 1 gives 34.8 ps against 37.9 ps in the locked
+macro. The kit draws no random number for a device with mm_ok=0, so a block's run is a different draw
+from the full run of the same seed, and the shares compare as variances only.
+
+| Block | Largest rising error by seed, ps | Per-tap rms, ps |
+|---|---|---|
+| Tap buffers (seeds 1 to 3) | 15.7, 16.4, 11.3 | 6.6 |
+| Line cells (seeds 1 to 5) | 6.4, 1.7, 30.1, 11.7, 8.7 | 9.7 |
+| Tap drivers (seeds 1 to 5) | 4.8, 8.2, 8.5, 6.8, 8.5 | 3.5 |
+| Interpolator (seeds 1 to 3) | 0.5, 0.3, 0.3 | 0.13 |
+| Bias, start-up, tees and dummy stages | 0.6 | 0.25 |
+
+In the closed loop the detector and pump path moves tap 32 by -2.2, -7.7 and -12.8 ps over three
+seeds (runs build/taps/blk/cl_loop_s1, s2 and s5), a straight-line error of about 9 ps rms. In the
+line cells the input pair's offsets give a duty-cycle error that builds up along the line (rising span
++14.0 ps and falling span -12.0 ps for seed 1). Each tap buffer has a sigma of about 5.6 ps of its
+own: input pair 2.8, mirror 1.9, first inverter 2.6, taper and drive 2.2 and restoring inverter 1.2 ps
+(20 copies on a recorded ph16 waveform, build/taps/mc). The phase inputs cross at only about 3 mV/ps,
+and the stage output crosses the first inverter 110 to 210 ps later at about the same slope, so the
+input stage gives almost no gain in time and every threshold after it counts.
+
+Sizing the buffer alone was tried in the same single-buffer runs: every front-end width doubled gives
+3.61 ps at 299 uA against 5.64 ps at 203 uA, a tail twice as strong 4.87 ps, a 4 um pair 5.17 ps, a
+larger first inverter 9.87 ps. About 2 ps a buffer would take three times its power. What is left: a
+buffer front end with gain ahead of the first inverter or steeper phase edges, longer input pairs in
+the line cells and drivers (2 um by 0.26 um would halve their variance, at twice the input load), and
+the detector and pump path's own offset. Open.
 
 ## The bias bench probed devices inside the core
 
