@@ -139,6 +139,7 @@ puts ".control"
 puts "set num_threads=1"
 set rails {line drive dummy tap bias loop capture}
 if {$kind eq "standby"} {
+    lappend rails switch
     puts "save v(en) i(vdd) i(vddd)"
     puts "save [join [lmap rail $rails {string cat @r.xtop.rsupply_$rail\[i\]}] { }]"
     puts "tran 10p $stop 0 5n uic"
