@@ -188,10 +188,12 @@ built yet and stands in ``signoff/pending``.
    * - F4
      - Power-down current was 43.7 to 63.2 uA at 85 C against 5 uA, most of it from vddd.
      - major
-     - An en-gated PMOS pulls the latch reference to vddd at once, and the standby bench takes the
-       current after 1 us with en low, once the trim plates have settled. 1.93 uA at tt and 0.36 uA
-       at the ss corners; at ff_cold the tails of the line and drivers still leak 7.85 uA in all.
-     - standby bench at every corner, with the current of each supply rail; ff_cold listed
+     - An en-gated PMOS pulls the latch reference to vddd at once, the standby bench takes the
+       current after 1 us with en low, once the trim plates have settled, and thick-oxide PMOS
+       switches in 10 um fingers cut the core's two rails off with en low, with clamps that hold
+       them at vss. 1.07 uA at tt, 0.21 uA at the ss corners and 4.50 uA at ff_cold, 85 C.
+     - standby bench at every corner, with the current of each supply rail; the line, start-up and
+       whole-macro benches run through the switches
    * - F5
      - The pump's static offset was trimmed for tt, so the span error moved with the corner.
      - major

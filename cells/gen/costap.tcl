@@ -3,15 +3,6 @@
 #
 # Writes cells/costap.spice: tclsh cells/gen/costap.tcl > cells/costap.spice
 
-# core power switch sizes
-set finger_w 60
-set line_fingers 32
-set drive_fingers 54
-set sleep_fingers 24
-
-proc area {width} { format %.4g [expr {$width * 0.29}] }
-proc perimeter {width} { format %.4g [expr {2 * $width + 0.58}] }
-
 proc wrap {prefix items {width 8}} {
     for {set i 0} {$i < [llength $items]} {incr i $width} {
         puts "$prefix[join [lrange $items $i [expr {$i + $width - 1}]] { }]"
@@ -104,38 +95,8 @@ puts "cw_fb fb vss 3f"
 puts "cw_vctrl vctrl vss 10f"
 puts ""
 
-# The line and driver tails are 0.3 um NMOS, the leakiest length, and leak about 3.5 uA at ff and
-# 85 C with their gates at vss, so the core's two rails are switched off with en low.
 puts "* switch the core rails off with en low"
-foreach {rail fingers} [list line $line_fingers drive $drive_fingers] {
-    puts "xswitch_$rail vdd_${rail}_on sleep vdd_$rail vdd_$rail sg13_lv_pmos\
- w=${finger_w}u l=0.15u m=$fingers as=[area $finger_w]p ad=[area $finger_w]p\
- ps=[perimeter $finger_w]u pd=[perimeter $finger_w]u"
-}
-puts "* $line_fingers and $drive_fingers fingers of $finger_w um: about 5 mV at the locked line and driver currents at tt.\
- The fingers must be drawn $finger_w um wide, because the kit's PMOS off current per um falls a\
- hundredfold from 10 um to 60 um fingers."
-puts ""
-
-# The clamps share the switches' gate, so that they hold the rails until the switches conduct. Released
-# one stage earlier, a rail floated and sleep's falling edge kicked it 0.29 V below vss through the
-# switches' gate capacitance.
-puts "* hold the switched rails at vss with en low"
-foreach rail {line drive} {
-    puts "xclamp_$rail vdd_${rail}_on sleep vss vss sg13_lv_nmos w=2u l=0.13u m=4 as=0.58p ad=0.58p ps=4.58u pd=4.58u"
-}
-puts "* 8 um: empties a rail within about 1 ns of the supply ramp"
-puts ""
-
-puts "* drive the switch gates from en on their own rail"
-puts "xwake_n1 wake_n en vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u"
-puts "xwake_p1 wake_n en vdd_switch vdd_switch sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u"
-puts "xwake_n2 wake wake_n vss vss sg13_lv_nmos w=2u l=0.13u m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u"
-puts "xwake_p2 wake wake_n vdd_switch vdd_switch sg13_lv_pmos w=4u l=0.13u m=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u"
-puts "xsleep_n sleep wake vss vss sg13_lv_nmos w=2u l=0.13u m=$sleep_fingers as=0.58p ad=0.58p ps=4.58u pd=4.58u"
-puts "xsleep_p sleep wake vdd_switch vdd_switch sg13_lv_pmos w=4u l=0.13u m=[expr {$sleep_fingers / 2}] as=1.16p ad=1.16p ps=8.58u pd=8.58u"
-puts "* [expr {2 * $sleep_fingers}] um NMOS in 2 um fingers, which leak less per um than wide ones: the switch rail\
- draws 0.18 uA at ff and 85 C"
+puts "xswitch en vdd_line vdd_drive vdd_line_on vdd_drive_on vdd_switch vss core_switch"
 puts ""
 
 # A supply rail a block group, each joined to its pin by a wire estimate whose current the

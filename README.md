@@ -49,6 +49,10 @@ neighbours as an interior phase, and every one of the 33 buffer outputs carries 
 detector and start-up block see taps 0 and 32 only through tee inverters, and the latch-input dummy
 on tap 32 is clocked with latch 0, so that a hit disturbs both detector taps alike.
 
+With en low, thick-oxide PMOS switches in 10 um fingers (`cells/core_switch.spice`) cut off the
+line's and drivers' rails, and clamps hold them at vss, because the 0.3 um tails leak several
+microamperes at ff and 85 C. They drop 9 mV at the ss_cold line current.
+
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 and Tcl, and the project's sign-off tool
@@ -101,23 +105,23 @@ every row again at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| span, line span less T, ps | 4 | 0.77 | 5.89 | no settled span | 7.10 |
+| span, line span less T, ps | 4 | 0.93 | no settled span | no settled span | 7.25 |
 | relock, cycles | 96 | 29 | none | none | none |
-| startup, ns | 12.5 | replica 20.1 mV off at 16 ns | 7.03 | 7.03 | buffer 32 not toggling at 16 ns |
+| startup, ns | 12.5 | replica 20.1 mV off at 16 ns | 8.59 | 7.81 | buffer 32's edges still slipping at 16 ns |
 | bias_phase_margin, deg, least from V_pre to lock | 45 | 61.0 | 63.9 | 69.0 | 58.9 |
 | trim_range_up, ps | at least 12 | 14.75 | 15.85 | 13.89 | 13.00 |
 | trim_range_down, ps | at least 12 | 15.64 | 20.90 | 17.54 | 13.18 |
 | trim_step, largest, ps | 1.5 | 1.04 | 1.49 | 1.31 | 0.97 |
 | trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 |
-| function, wrong hits of 8 | 0 | 0 | 1 | no single bin | 0 |
+| function, wrong hits of 8 | 0 | 0 | 1, loop stalled | no single bin | 0 |
 | function_sweep, wrong hits of 32 | 0 | 0 | | | |
 | active_power, mW | 13 | 18.13 | | | |
-| powerdown_current at 85 C, uA | 5 | 1.93 | 0.36 | 0.36 | 7.85 |
+| powerdown_current at 85 C, uA | 5 | 1.07 | 0.21 | 0.21 | 4.50 |
 | tap_error (stretch), largest tap error, ps | 10 | 2.50 | 12.47 | | |
 
-Runs: line and startup build/lead/main_ls, bias build/lead/bias4, trim and function
-build/lead/ext_tt, standby build/lead/standby3, taps build/taps-mismatch-tt, all on the netlists of
-commit 52e2231 or later; the trim and function figures at ss_cold, ss_hot and ff_cold are from the
+Runs: line build/lead/sw_line, startup build/lead/sw_startup and standby build/lead/sw_standby
+(with the core's supply switches), bias build/lead/bias4, trim and function build/lead/ext_tt, taps
+build/taps-mismatch-tt, all on the netlists of commit 52e2231 or later; the trim and function figures at ss_cold, ss_hot and ff_cold are from the
 `.ci/run` of commit b6883b6. The largest trim step, 1.49 ps at ss_cold, leaves almost no margin.
 capture_sigma came out 2.14 ps over its 30 samples in that sign-off (limit 2.5 ps).
 
@@ -205,7 +209,7 @@ ns), 30 s over the 25 CPU-minute budget for a whole-macro bench.
 
 ## Simulation speed
 
-The whole macro holds 2675 MOS in its schematic, counting each device with m once (the drawn core, 189 such devices, extracts to 288 MOS because every copy of m is drawn), against 3455 MOS in the first cut,
+The whole macro holds 2685 MOS in its schematic, counting each device with m once (the drawn core, 189 such devices, extracts to 288 MOS because every copy of m is drawn), against 3455 MOS in the first cut,
 although both ends of the interpolator and the 33 tees were added. A MOS costs about the same per
 Newton iteration whether it switches or not, so devices are merged wherever nothing needs them
 split:
@@ -236,11 +240,12 @@ and flow, the hit-sweep make target, the datasheet and the planted faults in the
 are not built yet. `signoff/pending` lists them with every unmet row.
 
 The loop settles within 4 ps at tt only. The pump's static offset moves with the corner, and with
-the drawn core the ss lock points fall below V_pre, so the core needs more drive against its real
-wiring or the replica bias more range. Power-down current misses at ff_cold from the leakage of the
-0.3 um tails, for which an en-gated footer is the next step. Active power was 2.4 mW over its limit
-before the drivers' own bias added about 0.6 mW. Untrimmed tap errors under mismatch are three to
-four times what the trim range covers, and their cause is not separated yet.
+the drawn core the ss lock points fall below V_pre, while the preset span runs from 1.21 T at
+ss_cold to 0.41 T at ff_cold; more drive in the line moved every corner alike and did not lock
+(doc/failures.md). Start-up misses at tt and ff_cold while the loop is still acquiring. Active power
+is 18.1 mW against 13 mW. Untrimmed tap errors under mismatch are two to four times what the trim
+range covers, from the tap buffers, the line cells, the tap drivers and the detector and pump path
+together, each measured on its own.
 
 ## Project layout
 

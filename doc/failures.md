@@ -295,7 +295,7 @@ switches' leakage moves them, so they settle over hundreds of nanoseconds after 
 bench now holds the reference for 990 ns with en low and takes the current over the last 8 ns, with
 the reference running (74 CPU-s at ff_cold). At ff_cold the current falls from 11.6 to 5.86 uA.
 
-## Power-down current is 5.86 uA at ff_cold and 85 C
+## Power-down current was 5.86 uA at ff_cold and 85 C
 
 At ff and 85 C an lv NMOS of 0.3 um to 1 um length leaks 10 to 13 nA/um, five times as much as one
 of 0.13 um, and the line and tap-driver tails are 0.3 um long: together they leak 2.2 uA of the 5.86
@@ -306,6 +306,35 @@ Attempt 1: the vref pull-up and the settled window above (5.86 uA). A scratch ru
 300 um NMOS footer under every line and driver tail cut those two rails from 2.20 to 0.75 uA at
 ff_cold, 4.41 uA in all; the footer is not in the design yet, because its drop under the line's
 3.7 mA must be checked against the span and the replica first.
+
+With the drivers built from units the line and driver rails leaked 1.31 and 2.21 uA at ff_cold, 7.84
+uA in all (run build/power/base). The next attempts put en-gated PMOS switches on the core's two
+rails at the macro's top (standby bench at ff_cold, runs under build/power):
+
+- Attempt 2: lv PMOS, 10 um fingers at 0.3 um (800 and 1340 um), the rails left floating: 5.29 uA
+  (a2_sw10).
+- Attempt 3: 30 um fingers (1380 and 2310 um): 5.11 uA (a3_sw30). The floating rails were still
+  sinking at 1 us, from 0.87 V at 50 ns to 0.37 V, and the switches' gate-drain capacitance drew that
+  slope from the gate driver, 0.58 uA.
+- Attempt 4: 2 um clamps hold the rails at vss, released one stage ahead of the switches: 4.29 uA
+  (a4_clamp), but start-up at ss_cold failed with buffer 32 toggling only in the last 4 cycles.
+  Released early, the floating rails were kicked to -0.29 V by the gate's falling edge.
+- Attempts 5 to 8: 60 um fingers at 0.15 um with clamps on the switches' own gate: 4.24 to 4.66 uA.
+  At twice the first size (1920 and 3240 um) the drop was 4.7 mV at tt and 9.3 mV at ss_cold, the
+  line locked at tt (0.97 ps, relock 29), start-up at ss_cold took 8.59 ns against 7.03 ns, and
+  4.39 uA at ff_cold (a7_x2). Not taken: in the kit's model the off current of an lv PMOS at
+  0.15 um, ff and 85 C is 16.5 nA for a 10 um finger, 21.9 nA for 15 um, 10.6 nA for 20 um and 2.0
+  nA for 60 um (run build/lead/leakw), so a wide finger leaks less in all than a narrow one. That
+  is the model's width binning, not a device a design can rely on. Drawn as 10 um fingers, those
+  switches would leak about 8.5 uA.
+- Attempt 9: the latch-reference divider switched at the top, so that vref rests at vss: 0.07 uA
+  less on the capture rail. Not taken.
+
+Fix: thick-oxide PMOS switches in 10 um fingers at 0.45 um (7000 and 11600 um, cells/core_switch.spice),
+which leak about 200 times less than lv PMOS of the same width and have about 8.5 times the
+on-resistance a finger, with the clamps and gate drive of attempts 5 to 8. The switch cell leaks
+0.42 uA at ff and 85 C with en low, and drops 8.9 and 7.4 mV under the ss_cold line and driver
+currents (scratch bench build/lead/sw).
 
 ## The bias amplifier's tail carried 47 uA of 120
 
