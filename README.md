@@ -98,10 +98,9 @@ set by the rising edges of the taps, which are the edges the loop and the trim a
 
 ## Results
 
-Figures are from `signoff sim` runs with the drawn core extracted and every other block as a
-schematic with estimated wire loads. The run folders are named under each table; rows that are not
-met are listed, with what was measured, in `signoff/pending`. The sign-off itself (`.ci/run`) gives
-every row again at every corner.
+Figures are from the `.ci/run` of commit e85ac8a, with the drawn core extracted and every other
+block as a schematic with estimated wire loads; rows that are not met are listed, with what was
+measured, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -113,20 +112,17 @@ every row again at every corner.
 | trim_range_down, ps | at least 12 | 15.64 | 20.90 | 17.54 | 13.18 |
 | trim_step, largest, ps | 1.5 | 1.04 | 1.49 | 1.31 | 0.97 |
 | trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 |
-| function, wrong hits of 8 | 0 | 0 | 1, loop stalled | no single bin | 0 |
+| function, wrong hits of 8 | 0 | 0 | no single bin | no single bin | 0 |
 | function_sweep, wrong hits of 32 | 0 | 0 | | | |
-| active_power, mW | 13 | 18.13 | | | |
+| active_power, mW | 13 | 18.19 | | | |
 | powerdown_current at 85 C, uA | 5 | 1.07 | 0.21 | 0.21 | 4.50 |
-| tap_error (stretch), largest tap error, ps | 10 | 2.50 | 12.47 | | |
+| tap_error (stretch), largest tap error, ps | 10 | 2.35 | no edge near tap 14 | | |
 
-Runs: line build/lead/sw_line, startup build/lead/sw_startup and standby build/lead/sw_standby
-(with the core's supply switches), bias build/lead/bias4, trim and function build/lead/ext_tt, taps
-build/taps-mismatch-tt, all on the netlists of commit 52e2231 or later; the trim and function figures at ss_cold, ss_hot and ff_cold are from the
-`.ci/run` of commit b6883b6. The largest trim step, 1.49 ps at ss_cold, leaves almost no margin.
-capture_sigma came out 2.14 ps over its 30 samples in that sign-off (limit 2.5 ps).
+capture_sigma came out 2.14 ps over its 30 samples (limit 2.5 ps). The largest trim step, 1.49 ps
+at ss_cold, leaves almost no margin.
 
-At tt the line bench puts every phase within 1.60 ps of its place (`phase_error_max_ps`), the taps
-0 to 8 run 134.0 to 135.5 ps ahead of their phases, and the supply figure is 0.63 ps/mV against the
+At tt the line bench puts every phase within 1.67 ps of its place (`phase_error_max_ps`), the taps
+0 to 8 run 134.3 to 135.7 ps ahead of their phases, and the supply figure is 0.64 ps/mV against the
 0.2 ps/mV stretch goal. At the other corners the loop does not settle within 4 ps, for two reasons
 that `doc/failures.md` traces: the pump's static offset moves with the corner, and with the drawn
 core's real wiring the ss lock points fall below V_pre, where the replica bias no longer follows.
@@ -135,9 +131,9 @@ Under mismatch the untrimmed tap errors at tt reach 15 to 38 ps over five seeds,
 that the trim range can cover (`runs/taps-mismatch.md`). The crossed corners are recorded in
 `runs/crossed-corners.md`.
 
-The whole macro at tt with the drawn core (top_sweep, run build/lead/sweep_tt) captures all 32 sweep
-hits in their bins (function_sweep met) and draws 18.13 mW against the 13 mW limit: line 2.30, tap
-drivers 3.85, dummy input stages 0.72, tap buffers with their tees 8.14, bias and start-up 1.38,
+The whole macro at tt with the drawn core (top_sweep in the same `.ci/run`) captures all 32 sweep
+hits in their bins (function_sweep met) and draws 18.19 mW against the 13 mW limit: line 2.33, tap
+drivers 3.86, dummy input stages 0.71, tap buffers with their tees 8.13, bias and start-up 1.42,
 detector and pump 0.54, hit tree and latches 1.20 mW. The line and the drivers lock at a lower vctrl
 and a higher current against the drawn wiring, and the drivers' own bias costs about 0.9 mW.
 
@@ -185,27 +181,27 @@ extracted core.
 | standby | whole macro with en low for 1 us, the reference held until 990 ns; current over the last 8 ns, split by supply rail |
 | taps | whole macro without hits, locked at mid-code, the rising and falling edge of every tap buffer output against tap 0 |
 
-CPU seconds of ngspice's analysis in the `.ci/run` of commit b6883b6, with the drawn core extracted
+CPU seconds of ngspice's analysis in the `.ci/run` of commit e85ac8a, with the drawn core extracted
 (latch: the 30 samples added up, each sample's rising and falling bisections together; taps at tt and
 ss_cold only; the arming fault reruns the line bench at every corner):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| line | 450 | 425 | 422 | 616 | 1912 |
-| startup | 107 | 94 | 96 | 122 | 418 |
-| bias | 60 | 51 | 41 | 75 | 227 |
-| trim | 926 | 1097 | 949 | 947 | 3919 |
-| latch (30 samples) | 520 | | | | 520 |
-| top | 979 | 799 | 811 | 1530 | 4118 |
-| top_sweep | 1421 | | | | 1421 |
-| standby | 69 | 86 | 78 | 74 | 307 |
-| taps | 852 | 699 | | | 1551 |
-| arming fault (line) | | | | | 1767 |
-| core: line, extracted core | 433 | 449 | 427 | 600 | 1909 |
+| line | 482 | 469 | 464 | 588 | 2003 |
+| startup | 126 | 113 | 117 | 158 | 515 |
+| bias | 68 | 63 | 54 | 85 | 270 |
+| trim | 839 | 971 | 859 | 864 | 3532 |
+| latch (30 samples) | 473 | | | | 473 |
+| top | 764 | 628 | 643 | 1260 | 3296 |
+| top_sweep | 1291 | | | | 1291 |
+| standby | 65 | 69 | 65 | 70 | 269 |
+| taps | 748 | 624 | | | 1372 |
+| arming fault (line) | 619 | 546 | 495 | 503 | 2163 |
+| core: line, extracted core | 453 | 429 | 434 | 536 | 1852 |
 
-The benches add up to 17568 CPU-s, about 293 CPU-minutes, and the whole `.ci/run` took about 67
-minutes on 8 cores. The longest single run is top at ff_cold, 1530 CPU-s (31.1 CPU-s per simulated
-ns), 30 s over the 25 CPU-minute budget for a whole-macro bench.
+The benches add up to 17036 CPU-s, about 284 CPU-minutes, and the whole `.ci/run` took about 65
+minutes on 8 cores. The longest single run is top at ff_cold, 1260 CPU-s, within the 25 CPU-minute
+budget for a whole-macro bench.
 
 ## Simulation speed
 
