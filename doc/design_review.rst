@@ -191,7 +191,7 @@ built yet and stands in ``signoff/pending``.
      - An en-gated PMOS pulls the latch reference to vddd at once, the standby bench takes the
        current after 1 us with en low, once the trim plates have settled, and thick-oxide PMOS
        switches in 10 um fingers cut the core's two rails off with en low, with clamps that hold
-       them at vss. 1.07 uA at tt, 0.21 uA at the ss corners and 4.50 uA at ff_cold, 85 C.
+       them at vss. 1.07 uA at tt, 0.21 uA at the ss corners and 4.90 uA at ff_cold, 85 C.
      - standby bench at every corner, with the current of each supply rail; the line, start-up and
        whole-macro benches run through the switches
    * - F5
@@ -245,6 +245,18 @@ built yet and stands in ``signoff/pending``.
        three times its power.
      - taps bench at five seeds (``make taps-mismatch``), ``tap_error_max_ps`` and
        ``tap_error_half_spread_ps``; listed
+   * - M2
+     - Capture-point sigma 3.93 ps at ss_cold and 3.76 at ss_hot against 2.5; the bench ran tt only.
+     - major
+     - Larger vref input, reset, clock, switch and regeneration devices; split leaf PMOS. Open after
+       three attempts.
+     - latch bench, every corner; listed
+   * - W6
+     - A hit shorter than the latches' decision fell before they resolved and lost code bits at
+       ss_cold.
+     - major
+     - The Ports table asks to keep hit high until captured has risen.
+     - no bench
    * - L1
      - In the first drawn core the p and n tap nets coupled unequally into vbn and vctrl, and the tap
        delay fell from 137 to 124 ps along the line.

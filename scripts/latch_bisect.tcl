@@ -30,6 +30,31 @@ proc latch::replace_line {text pattern replacement} {
     return [join [lreplace $lines $hits $hits $replacement] \n]
 }
 
+# Replace the deck's cell includes with the run's header and netlist, which must define each cell
+proc latch::use_netlist {text header netlist defined} {
+    set kept {}
+    set cells {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+\S*cells/(\w+)\.spice\s*$} $line -> cell]} {
+            if {[llength $cells] == 0} {
+                lappend kept ".include \"$header\"" ".include \"$netlist\""
+            }
+            lappend cells $cell
+            continue
+        }
+        lappend kept $line
+    }
+    if {[llength $cells] == 0} {
+        error "latch: the deck includes no cell netlist"
+    }
+    foreach cell $cells {
+        if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $defined]} {
+            error "latch: the run's netlist does not define $cell"
+        }
+    }
+    return [join $kept \n]
+}
+
 # Tell a finite number from text, nan and inf
 proc latch::is_number {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
@@ -89,8 +114,8 @@ proc latch::decide {rising skew} {
 
     set dir $::env(SIGNOFF_DIR)
     set text [latch::slurp $deck]
-    set text [latch::replace_line $text {^\.include\s+\S*capture_latch\.spice\s*$} \
-        ".include \"$::env(SIGNOFF_HEADER)\"\n.include \"$::env(SIGNOFF_NETLIST)\""]
+    set netlist $::env(SIGNOFF_NETLIST)
+    set text [latch::use_netlist $text $::env(SIGNOFF_HEADER) $netlist [latch::slurp $netlist]]
     set text [latch::replace_line $text {^\.param\s+skew\s*=} ".param skew=$skew"]
     set text [latch::replace_line $text {^\.param\s+rising\s*=} ".param rising=$rising"]
 
@@ -168,9 +193,9 @@ proc latch::main {argv} {
     latch::write_spiceinit $::env(SIGNOFF_DIR)
 
     puts "latch: rising D edge"
-    set rise [latch::capture 1 -100.0 300.0]
+    set rise [latch::capture 1 -400.0 300.0]
     puts "latch: falling D edge"
-    set fall [latch::capture 0 -100.0 300.0]
+    set fall [latch::capture 0 -400.0 300.0]
     puts [format "capture_ps = %.3f" $rise]
     puts [format "capture_fall_ps = %.3f" $fall]
     puts [format "latch: %d simulations, %.1f CPU-s" $latch::runs $latch::cpu]

@@ -81,6 +81,21 @@ check latch.deck.replace {latch::replace_line $deck {^\.param\s+skew\s*=} ".para
 check_error latch.deck.missing {latch::replace_line $deck {^\.param\s+width\s*=} ""} "*0 lines*"
 check_error latch.deck.doubled {latch::replace_line "$deck.param skew=1\n" {^\.param\s+skew\s*=} ""} "*2 lines*"
 
+# Put the run's header and netlist in place of the cell includes, once, and refuse a netlist that
+# lacks a cell the deck includes, or a deck that includes none
+set deck "title\n.include ../cells/capture_latch.spice\n.include ../cells/tap_tee.spice\nxdut d clk vref q vddd 0 capture_latch\n"
+set defined ".subckt capture_latch d clk vref q vddd vss\n.ends\n.SUBCKT tap_tee a b vdd vss\n.ends\n"
+check latch.netlist.replace {latch::use_netlist $deck /run/header.spice /run/cells.spice $defined} \
+    "title\n.include \"/run/header.spice\"\n.include \"/run/cells.spice\"\nxdut d clk vref q vddd 0 capture_latch\n"
+check_error latch.netlist.missing_cell \
+    {latch::use_netlist $deck /h /n ".subckt capture_latch d clk vref q vddd vss\n.ends\n"} \
+    "*does not define tap_tee"
+check_error latch.netlist.prefix_only \
+    {latch::use_netlist $deck /h /n ".subckt capture_latch_b d\n.subckt tap_tee a\n"} \
+    "*does not define capture_latch"
+check_error latch.netlist.no_include {latch::use_netlist "title\nxdut d clk vref q vddd 0 capture_latch\n" /h /n $defined} \
+    "*includes no cell netlist"
+
 # Sum the CPU time of the simulation logs, and refuse a log without it
 set cases [file join $test::root tests cases]
 set latch::cpu 0.0

@@ -86,7 +86,7 @@ Other everyday actions:
 | Port | Direction | Supply | Function |
 |---|---|---|---|
 | ref_p, ref_n | in | vdd | 1280 MHz reference, complementary CMOS |
-| hit | in | vddd | A rising edge captures the phase state; keep it low for at least 0.5 ns between hits |
+| hit | in | vddd | A rising edge captures the phase state; keep it high until captured has risen, and low for at least 0.5 ns between hits |
 | en | in | vdd | 1 runs, 0 powers down |
 | trim_T_B | in | vdd | Trim code bit B (0 to 4) of tap T (0 to 31), static; 31 is the slowest |
 | code_T | out | vddd | Captured state of phase T, held until the next hit |
@@ -100,7 +100,11 @@ set by the rising edges of the taps, which are the edges the loop and the trim a
 
 Figures are from the `.ci/run` of commit e85ac8a, with the drawn core extracted and every other
 block as a schematic with estimated wire loads; rows that are not met are listed, with what was
-measured, in `signoff/pending`.
+measured, in `signoff/pending`. The capture latch has changed since that run. capture_sigma comes
+from `signoff sim` of the latch bench at each corner with 30 samples (run build/lead/latch4), and
+the rows the latch moves were run again on it with `signoff sim`: trim at tt and ss_cold, function
+at tt and ff_cold, function_sweep and active_power at tt, and powerdown_current at ff_cold (runs
+build/v/trim, build/v/top_tt, build/v/top_ff, build/v/top_sweep and build/v/standby).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -108,18 +112,24 @@ measured, in `signoff/pending`.
 | relock, cycles | 96 | 29 | none | none | none |
 | startup, ns | 12.5 | replica 20.1 mV off at 16 ns | 8.59 | 7.81 | buffer 32's edges still slipping at 16 ns |
 | bias_phase_margin, deg, least from V_pre to lock | 45 | 61.0 | 63.9 | 69.0 | 58.9 |
-| trim_range_up, ps | at least 12 | 14.75 | 15.85 | 13.89 | 13.00 |
-| trim_range_down, ps | at least 12 | 15.64 | 20.90 | 17.54 | 13.18 |
-| trim_step, largest, ps | 1.5 | 1.04 | 1.49 | 1.31 | 0.97 |
+| trim_range_up, ps | at least 12 | 14.76 | 15.89 | 13.89 | 13.00 |
+| trim_range_down, ps | at least 12 | 15.66 | 20.96 | 17.54 | 13.18 |
+| trim_step, largest, ps | 1.5 | 1.05 | 1.49 | 1.31 | 0.97 |
 | trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 |
 | function, wrong hits of 8 | 0 | 0 | no single bin | no single bin | 0 |
 | function_sweep, wrong hits of 32 | 0 | 0 | | | |
-| active_power, mW | 13 | 18.19 | | | |
-| powerdown_current at 85 C, uA | 5 | 1.07 | 0.21 | 0.21 | 4.50 |
+| active_power, mW | 13 | 18.53 | | | |
+| powerdown_current at 85 C, uA | 5 | 1.07 | 0.21 | 0.21 | 4.90 |
+| capture_sigma, ps, 30 samples | 2.5 | 1.94 | 2.81 | 2.99 | 1.44 |
 | tap_error (stretch), largest tap error, ps | 10 | 2.35 | no edge near tap 14 | | |
 
-capture_sigma came out 2.14 ps over its 30 samples (limit 2.5 ps). The largest trim step, 1.49 ps
-at ss_cold, leaves almost no margin.
+capture_sigma is the spread of the rising-D capture point of one latch, driven by a copy of the tap
+buffer's output path and clocked through a hit-tree branch driver and leaf, all three with mismatch
+except the buffer copy. At the ss corners the latch decides 80 to 95 ps after its clock against a D
+edge of about 5.6 mV/ps, and the row is missed (`doc/failures.md` gives the attempts). The falling-D
+sigma is 0.92, 1.70, 1.65 and 0.63 ps. A latch has 34 MOS with 54 um of device width and 11.6 um2 of
+gate area; the hit tree and latches draw 1.53 mW of the active power. The largest trim step, 1.49 ps at ss_cold, leaves almost no
+margin.
 
 At tt the line bench puts every phase within 1.67 ps of its place (`phase_error_max_ps`), the taps
 0 to 8 run 134.3 to 135.7 ps ahead of their phases, and the supply figure is 0.64 ps/mV against the
@@ -131,10 +141,10 @@ Under mismatch the untrimmed tap errors at tt reach 15 to 38 ps over five seeds,
 that the trim range can cover (`runs/taps-mismatch.md`). The crossed corners are recorded in
 `runs/crossed-corners.md`.
 
-The whole macro at tt with the drawn core (top_sweep in the same `.ci/run`) captures all 32 sweep
-hits in their bins (function_sweep met) and draws 18.19 mW against the 13 mW limit: line 2.33, tap
+The whole macro at tt with the drawn core (top_sweep, run build/v/top_sweep) captures all 32 sweep
+hits in their bins (function_sweep met) and draws 18.53 mW against the 13 mW limit: line 2.33, tap
 drivers 3.86, dummy input stages 0.71, tap buffers with their tees 8.13, bias and start-up 1.42,
-detector and pump 0.54, hit tree and latches 1.20 mW. The line and the drivers lock at a lower vctrl
+detector and pump 0.54, hit tree and latches 1.53 mW. The line and the drivers lock at a lower vctrl
 and a higher current against the drawn wiring, and the drivers' own bias costs about 0.9 mW.
 
 The untrimmed width of every bin as the latches see it, at mid-code, is printed by top and
@@ -175,15 +185,16 @@ extracted core.
 | startup | the same circuit for 16 ns from enable |
 | bias | both replica-bias loops broken at their replica tail gates, with the core as load; V_pre from a copy of the preset generator, the lock point by a transient search, each loop at V_pre, half way and lock |
 | trim | one tap buffer on ph16 of the core at the lock vctrl that the run finds, into a latch, a tee and 2 fF; each of the 32 codes from its own operating point |
-| latch | one capture latch driven through a restoring inverter, capture point by bisection, rising and falling D |
+| latch | one capture latch, D from a copy of the tap buffer's output path at code 16 with a tee and 2 fF, clock from a hit-tree branch driver and leaf; capture point by bisection, rising and falling D, after a capture of the opposite code |
 | top | whole macro from power-up, lock, 8 hits one cycle and 4 1/8 bins apart from 44 cycles after enable |
 | top_sweep | whole macro, lock, an 8-cycle power window with one hit from 40 cycles after enable, 32 hits one cycle and one bin apart |
 | standby | whole macro with en low for 1 us, the reference held until 990 ns; current over the last 8 ns, split by supply rail |
 | taps | whole macro without hits, locked at mid-code, the rising and falling edge of every tap buffer output against tap 0 |
 
 CPU seconds of ngspice's analysis in the `.ci/run` of commit e85ac8a, with the drawn core extracted
-(latch: the 30 samples added up, each sample's rising and falling bisections together; taps at tt and
-ss_cold only; the arming fault reruns the line bench at every corner):
+(latch: the 30 samples added up, each sample's rising and falling bisections together, from run
+build/lead/latch4 of the present latch; taps at tt and ss_cold only; the arming fault reruns the line
+bench at every corner):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
@@ -191,7 +202,7 @@ ss_cold only; the arming fault reruns the line bench at every corner):
 | startup | 126 | 113 | 117 | 158 | 515 |
 | bias | 68 | 63 | 54 | 85 | 270 |
 | trim | 839 | 971 | 859 | 864 | 3532 |
-| latch (30 samples) | 473 | | | | 473 |
+| latch (30 samples) | 766 | 873 | 749 | 713 | 3101 |
 | top | 764 | 628 | 643 | 1260 | 3296 |
 | top_sweep | 1291 | | | | 1291 |
 | standby | 65 | 69 | 65 | 70 | 269 |
@@ -199,23 +210,25 @@ ss_cold only; the arming fault reruns the line bench at every corner):
 | arming fault (line) | 619 | 546 | 495 | 503 | 2163 |
 | core: line, extracted core | 453 | 429 | 434 | 536 | 1852 |
 
-The benches add up to 17036 CPU-s, about 284 CPU-minutes, and the whole `.ci/run` took about 65
-minutes on 8 cores. The longest single run is top at ff_cold, 1260 CPU-s, within the 25 CPU-minute
+With the latch at four corners the benches add up to 19664 CPU-s, about 328 CPU-minutes, against the
+200 CPU-minute budget; the `.ci/run` of commit e85ac8a took about 65 minutes on 8 cores. The longest single run is top at ff_cold, 1260 CPU-s, within the 25 CPU-minute
 budget for a whole-macro bench.
 
 ## Simulation speed
 
-The whole macro holds 2685 MOS in its schematic, counting each device with m once (the drawn core, 189 such devices, extracts to 288 MOS because every copy of m is drawn), against 3455 MOS in the first cut,
+The whole macro holds 2991 MOS in its schematic, counting each device with m once (the drawn core, 189 such devices, extracts to 288 MOS because every copy of m is drawn), against 3455 MOS in the first cut,
 although both ends of the interpolator and the 33 tees were added. A MOS costs about the same per
 Newton iteration whether it switches or not, so devices are merged wherever nothing needs them
 split:
 
 - In the capture latch every parallel copy that shares all four terminals is one device, except the
-  regeneration PMOS, which stay two instances a side because one raised the 30-sample capture sigma
-  from 2.10 to 2.65 ps. The output stage is a NOR latch. A latch went from 49 to 28 MOS, 693 MOS
-  over the 33 latches.
-- The hit receiver, trunk, branch and leaf inverters are single devices, 360 to 112 MOS with the
-  dummy-latch leaf and the two spare leaves.
+  clock inverter (two copies) and the regeneration PMOS (four a side): each instance draws its own
+  length mismatch, which m does not average, and these devices set the capture point. The output
+  stage is a NOR latch. A latch has 34 MOS, 1122 over the 33 latches.
+- The hit receiver, trunk and branch inverters and the leaf NMOS are single devices. Each leaf PMOS
+  is four 1 um instances, because its length mismatch sets the latch clock's rising edge and one
+  wide device does not average it. The hit tree has 220 MOS with the replica latch, the dummy-latch
+  leaf and the two spare leaves.
 - Transient runs use KLU with gear at a relative tolerance of 3e-4. On the line bench at tt with
   this commit's netlists it took 416 CPU-s against 668 CPU-s for the default solver at 1e-4, gave
   the same relock count (35 cycles), and moved ph32 - ph0 by 0.09 ps, t8 - t0 by 0.04 ps, every tap

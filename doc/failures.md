@@ -519,3 +519,62 @@ the bias bench's search finds the lock point at 0.189 V at ss_cold and 0.223 V a
 arming does not expect, and the loop settles 5.9 ps long at ss_cold and keeps returning to the preset
 at ss_hot. The core needs more drive against its real wiring, or a replica bias with more range, before
 the ss corners can lock.
+
+## The latch bench's D edge was faster than the tap buffer's
+
+The latch bench drove D from an inverter with a 2 um PMOS, so D rose at about 11 mV/ps at ss_cold
+where the tap buffer's restoring inverter (a 1 um PMOS and a 0.5 um assist, into a tee and 2 fF)
+gives about 5.6 mV/ps at the latch, and the clock came from an ideal source. The capture sigma was
+taken at tt alone and came out 2.14 ps.
+
+Fix: the bench drives D from a copy of the tap buffer's output path at code 16, from its first
+inverter to its restoring inverter, with the real trim bank, a tee and 2 fF, and clocks the latch from
+a hit-tree branch driver and leaf with the other ten leaves as load. The driver carries no mismatch,
+because the buffer's own share belongs to the tap errors; the branch driver and leaf carry theirs.
+At 40 to 60 % D now rises at 8.7 mV/ps at tt and 5.6 mV/ps at ss_cold. The row runs its 30 samples
+at all four corners.
+
+## Capture-point sigma was 3.9 ps at the ss corners
+
+With that bench the latch as it stood gave 2.41 ps at tt, 3.93 ps at ss_cold, 3.76 ps at ss_hot and
+1.84 ps at ff_cold over 30 samples a corner (rising D; falling D 1.61, 2.54, 2.52 and 1.06 ps).
+
+Cause: at the ss corners the latch decides 80 to 95 ps after its clock against about 45 ps at tt,
+while D rises about 40 % more slowly, so every millivolt of offset and every picosecond of spread in
+the clock path and the regeneration counts for more. With the clock path's mismatch off the same
+latch gave 2.65 to 2.78 ps at ss_cold; a stiff reference (2 pF, 10 kohm legs) changed nothing
+(3.97 ps). A sensitivity estimate, made outside the project by stepping each device's gate by 10 mV
+or its length by 2 nm without mismatch, bisecting the rising capture point, and adding the steps
+scaled by the kit's mismatch sigmas (3.9 and 2.2 mV um for Vth, 2 nm for length) in quadrature, came
+within about 3 % of the 30-sample figures of the first latch and of attempts 1 and 2. It put the largest shares at ss_cold in the
+vref-side input, the regeneration PMOS, the reset devices, the clock inverter, the leaf PMOS's length
+and the D-side input.
+
+- Attempt 1: a 6 um / 0.4 um vref-side input, the clock inverter doubled as two devices, a 4 um
+  supply switch and four 1 um regeneration PMOS a side: 2.56 ps at tt, 3.09 ps at ss_cold, 3.80 ps at
+  ss_hot, 1.89 ps at ff_cold (run build/scratch/lb_B), so ss_hot was no better.
+- Attempt 2: the same with the regeneration PMOS at 0.2 um and the vref-side input at 6 um / 0.6 um:
+  2.07, 2.73, 3.01 and 1.47 ps (30 samples; estimate 2.82 ps at ss_cold and 3.03 ps at ss_hot). The
+  estimate's largest shares at ss_hot were the leaf PMOS's length (1.38 ps), the vref-side reset
+  device (1.27 ps), the D-side reset device (0.99 ps), the D-side input (0.86 ps), the regeneration
+  PMOS (1.3 ps together) and the branch NMOS (0.71 ps).
+- Attempt 3: the same with 2 um reset devices, 1.5 um regeneration PMOS and each leaf PMOS drawn as
+  four 1 um instances, which average their length mismatch: estimate 2.53 ps at ss_hot; over 30
+  samples 1.94 ps at tt, 2.81 ps at ss_cold, 2.99 ps at ss_hot and 1.44 ps at ff_cold (run
+  build/lead/latch4). This latch is taken.
+- Also tried, and worse: attempt 2 with each leaf's NMOS and PMOS split into 1 um devices,
+  3.40 ps at ss_cold and 3.61 ps at ss_hot over 30 samples (2.57 ps at ss_cold with the
+  clock path's mismatch off); 3 um reset devices (estimate 2.74 ps at ss_hot, from the discharge devices'
+  larger share); 0.3 um regeneration PMOS with 0.2 um reset devices (3.25 ps, slower regeneration);
+  a clocked reference device on the vref side, a first stage with cross-coupled PMOS (4 to 8 ps), a
+  NOR latch as the second stage (7 to 30 ps), an inverter buffer ahead of the D input (3.7 ps, from
+  the buffer's own mismatch) and vref at 0.6 of vddd (3.2 to 4.0 ps).
+
+Open: the row is met at tt and ff_cold and missed at ss_cold and ss_hot. What is left are the
+vref-side reset device, the D-side input, whose gate is the tap buffer's load, the branch NMOS, which
+eleven latches share, and the regeneration PMOS. A latch went from 28 to 34 MOS, 35 to 54 um of device
+width and 6.0 to 11.6 um2 of gate area, and the hit tree from 112 to 220 MOS. The power-down current
+at ff_cold and 85 C rose from 4.50 to 4.90 uA (run build/v/standby) and the hit tree and latches'
+share of the active power from 1.20 to 1.53 mW (run build/v/top_sweep). A 60-sample run at ss_hot
+gives 2.86 ps (run build/lead/latch60), so the sensitivity estimate of 2.53 ps is optimistic for this
+latch.
