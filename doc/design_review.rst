@@ -191,7 +191,7 @@ built yet and stands in ``signoff/pending``.
      - An en-gated PMOS pulls the latch reference to vddd at once, the standby bench takes the
        current after 1 us with en low, once the trim plates have settled, and thick-oxide PMOS
        switches in 10 um fingers cut the core's two rails off with en low, with clamps that hold
-       them at vss. 1.07 uA at tt, 0.21 uA at the ss corners and 4.90 uA at ff_cold, 85 C.
+       them at vss. 1.13 uA at tt, 0.22 uA at the ss corners and 4.90 uA at ff_cold, 85 C.
      - standby bench at every corner, with the current of each supply rail; the line, start-up and
        whole-macro benches run through the switches
    * - F5

@@ -98,41 +98,37 @@ set by the rising edges of the taps, which are the edges the loop and the trim a
 
 ## Results
 
-Figures are from the `.ci/run` of commit e85ac8a, with the drawn core extracted and every other
+Figures are from the `.ci/run` of commit c21d110, with the drawn core extracted and every other
 block as a schematic with estimated wire loads; rows that are not met are listed, with what was
-measured, in `signoff/pending`. The capture latch has changed since that run. capture_sigma comes
-from `signoff sim` of the latch bench at each corner with 30 samples (run build/lead/latch4), and
-the rows the latch moves were run again on it with `signoff sim`: trim at tt and ss_cold, function
-at tt and ff_cold, function_sweep and active_power at tt, and powerdown_current at ff_cold (runs
-build/v/trim, build/v/top_tt, build/v/top_ff, build/v/top_sweep and build/v/standby).
+measured, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| span, line span less T, ps | 4 | 0.93 | no settled span | no settled span | 7.25 |
+| span, line span less T, ps | 4 | 0.90 | no settled span | no settled span | 6.99 |
 | relock, cycles | 96 | 29 | none | none | none |
 | startup, ns | 12.5 | replica 20.1 mV off at 16 ns | 8.59 | 7.81 | buffer 32's edges still slipping at 16 ns |
 | bias_phase_margin, deg, least from V_pre to lock | 45 | 61.0 | 63.9 | 69.0 | 58.9 |
-| trim_range_up, ps | at least 12 | 14.76 | 15.89 | 13.89 | 13.00 |
-| trim_range_down, ps | at least 12 | 15.66 | 20.96 | 17.54 | 13.18 |
-| trim_step, largest, ps | 1.5 | 1.05 | 1.49 | 1.31 | 0.97 |
+| trim_range_up, ps | at least 12 | 14.76 | 15.89 | 13.92 | 13.01 |
+| trim_range_down, ps | at least 12 | 15.66 | 20.96 | 17.59 | 13.20 |
+| trim_step, largest, ps | 1.5 | 1.05 | 1.49 | 1.32 | 0.98 |
 | trim_monotonic, reversals | 0 | 0 | 0 | 0 | 0 |
 | function, wrong hits of 8 | 0 | 0 | no single bin | no single bin | 0 |
 | function_sweep, wrong hits of 32 | 0 | 0 | | | |
 | active_power, mW | 13 | 18.53 | | | |
-| powerdown_current at 85 C, uA | 5 | 1.07 | 0.21 | 0.21 | 4.90 |
+| powerdown_current at 85 C, uA | 5 | 1.13 | 0.22 | 0.22 | 4.90 |
 | capture_sigma, ps, 30 samples | 2.5 | 1.94 | 2.81 | 2.99 | 1.44 |
-| tap_error (stretch), largest tap error, ps | 10 | 2.35 | no edge near tap 14 | | |
+| tap_error (stretch), largest tap error, ps | 10 | 2.35 | no edge near tap 17 | | |
 
 capture_sigma is the spread of the rising-D capture point of one latch, driven by a copy of the tap
 buffer's output path and clocked through a hit-tree branch driver and leaf, all three with mismatch
 except the buffer copy. At the ss corners the latch decides 80 to 95 ps after its clock against a D
 edge of about 5.6 mV/ps, and the row is missed (`doc/failures.md` gives the attempts). The falling-D
 sigma is 0.92, 1.70, 1.65 and 0.63 ps. A latch has 34 MOS with 54 um of device width and 11.6 um2 of
-gate area; the hit tree and latches draw 1.53 mW of the active power. The largest trim step, 1.49 ps at ss_cold, leaves almost no
-margin.
+gate area; the hit tree and latches draw 1.53 mW of the active power. The largest trim step, 1.49 ps
+at ss_cold, leaves almost no margin, and the power-down current at ff_cold, 4.90 uA, little more.
 
-At tt the line bench puts every phase within 1.67 ps of its place (`phase_error_max_ps`), the taps
-0 to 8 run 134.3 to 135.7 ps ahead of their phases, and the supply figure is 0.64 ps/mV against the
+At tt the line bench puts every phase within 1.65 ps of its place (`phase_error_max_ps`), the taps
+0 to 8 run 134.3 to 135.7 ps ahead of their phases, and the supply figure is 0.63 ps/mV against the
 0.2 ps/mV stretch goal. At the other corners the loop does not settle within 4 ps, for two reasons
 that `doc/failures.md` traces: the pump's static offset moves with the corner, and with the drawn
 core's real wiring the ss lock points fall below V_pre, where the replica bias no longer follows.
@@ -141,7 +137,7 @@ Under mismatch the untrimmed tap errors at tt reach 15 to 38 ps over five seeds,
 that the trim range can cover (`runs/taps-mismatch.md`). The crossed corners are recorded in
 `runs/crossed-corners.md`.
 
-The whole macro at tt with the drawn core (top_sweep, run build/v/top_sweep) captures all 32 sweep
+The whole macro at tt with the drawn core (top_sweep in the same `.ci/run`) captures all 32 sweep
 hits in their bins (function_sweep met) and draws 18.53 mW against the 13 mW limit: line 2.33, tap
 drivers 3.86, dummy input stages 0.71, tap buffers with their tees 8.13, bias and start-up 1.42,
 detector and pump 0.54, hit tree and latches 1.53 mW. The line and the drivers lock at a lower vctrl
@@ -191,28 +187,29 @@ extracted core.
 | standby | whole macro with en low for 1 us, the reference held until 990 ns; current over the last 8 ns, split by supply rail |
 | taps | whole macro without hits, locked at mid-code, the rising and falling edge of every tap buffer output against tap 0 |
 
-CPU seconds of ngspice's analysis in the `.ci/run` of commit e85ac8a, with the drawn core extracted
-(latch: the 30 samples added up, each sample's rising and falling bisections together, from run
-build/lead/latch4 of the present latch; taps at tt and ss_cold only; the arming fault reruns the line
-bench at every corner):
+CPU seconds of ngspice's analysis in the `.ci/run` of commit c21d110, with the drawn core extracted
+(latch: the 30 samples added up, each sample's rising and falling bisections together; taps at tt and
+ss_cold only; the arming fault reruns the line bench at every corner):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| line | 482 | 469 | 464 | 588 | 2003 |
-| startup | 126 | 113 | 117 | 158 | 515 |
-| bias | 68 | 63 | 54 | 85 | 270 |
-| trim | 839 | 971 | 859 | 864 | 3532 |
-| latch (30 samples) | 766 | 873 | 749 | 713 | 3101 |
-| top | 764 | 628 | 643 | 1260 | 3296 |
-| top_sweep | 1291 | | | | 1291 |
-| standby | 65 | 69 | 65 | 70 | 269 |
-| taps | 748 | 624 | | | 1372 |
-| arming fault (line) | 619 | 546 | 495 | 503 | 2163 |
-| core: line, extracted core | 453 | 429 | 434 | 536 | 1852 |
+| line | 364 | 352 | 350 | 447 | 1513 |
+| startup | 73 | 69 | 73 | 100 | 315 |
+| bias | 39 | 32 | 28 | 46 | 145 |
+| trim | 601 | 647 | 595 | 593 | 2436 |
+| latch (30 samples) | 598 | 607 | 436 | 523 | 2164 |
+| top | 632 | 524 | 505 | 926 | 2587 |
+| top_sweep | 936 | | | | 936 |
+| standby | 53 | 55 | 53 | 45 | 206 |
+| taps | 603 | 541 | | | 1144 |
+| arming fault (line) | 275 | 252 | 239 | 332 | 1098 |
+| core: line, extracted core | 302 | 286 | 276 | 339 | 1203 |
 
-With the latch at four corners the benches add up to 19664 CPU-s, about 328 CPU-minutes, against the
-200 CPU-minute budget; the `.ci/run` of commit e85ac8a took about 65 minutes on 8 cores. The longest single run is top at ff_cold, 1260 CPU-s, within the 25 CPU-minute
-budget for a whole-macro bench.
+The benches add up to 13747 CPU-s, about 229 CPU-minutes, against the 200 CPU-minute budget, and the
+whole `.ci/run` took about 50 minutes on 8 cores. The longest single run is top at ff_cold, 926
+CPU-s, within the 25 CPU-minute budget for a whole-macro bench. The bias bench and the core's line
+bench, which the latch does not touch, took 43 % and 33 % less than in the `.ci/run` of commit
+e85ac8a (17036 CPU-s in all then), so much of the drop is the machine, not the circuits.
 
 ## Simulation speed
 
@@ -239,7 +236,7 @@ split:
   instead of two cycles (725 CPU-s at tt against 979, run build/lead/top1c_tt, 0 wrong of 8), and
   the sweep hits come one cycle and one bin apart instead of two cycles.
 
-In the same `.ci/run` the whole macro ran at 18.9 CPU-s per simulated ns at tt in top and 20.3 in
+In the same `.ci/run` the whole macro ran at 14.5 CPU-s per simulated ns at tt in top and 14.1 in
 top_sweep.
 
 ## Open work

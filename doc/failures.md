@@ -570,11 +570,11 @@ and the D-side input.
   NOR latch as the second stage (7 to 30 ps), an inverter buffer ahead of the D input (3.7 ps, from
   the buffer's own mismatch) and vref at 0.6 of vddd (3.2 to 4.0 ps).
 
-Open: the row is met at tt and ff_cold and missed at ss_cold and ss_hot. What is left are the
-vref-side reset device, the D-side input, whose gate is the tap buffer's load, the branch NMOS, which
-eleven latches share, and the regeneration PMOS. A latch went from 28 to 34 MOS, 35 to 54 um of device
-width and 6.0 to 11.6 um2 of gate area, and the hit tree from 112 to 220 MOS. The power-down current
-at ff_cold and 85 C rose from 4.50 to 4.90 uA (run build/v/standby) and the hit tree and latches'
-share of the active power from 1.20 to 1.53 mW (run build/v/top_sweep). A 60-sample run at ss_hot
-gives 2.86 ps (run build/lead/latch60), so the sensitivity estimate of 2.53 ps is optimistic for this
-latch.
+Open: the row is met at tt and ff_cold and missed at ss_cold and ss_hot. What is left are the vref-
+side reset device, the D-side input, whose gate is the tap buffer's load, the branch NMOS, which
+eleven latches share, and the regeneration PMOS. A latch went from 28 to 34 MOS, 35 to 54 um of
+device width and 6.0 to 11.6 um2 of gate area, and the hit tree from 112 to 220 MOS. The power-down
+current at ff_cold and 85 C rose from 4.50 to 4.90 uA and the hit tree and latches' share of the
+active power from 1.20 to 1.53 mW (both in the .ci/run of commit c21d110). A 60-sample run at ss_hot
+gives 2.86 ps (run build/lead/latch60), so the sensitivity estimate of 2.53 ps is optimistic for
+this latch.
