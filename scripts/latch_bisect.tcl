@@ -6,6 +6,7 @@ source [file join $root scripts cputime.tcl]
 
 namespace eval latch {
     variable deck [file join $::root benches latch.sp]
+    variable prepared ""
     variable runs 0
     variable cpu 0.0
     variable offsets
@@ -108,15 +109,15 @@ proc latch::classify {q rail} {
 
 # Simulate one skew and return 0, 1 or unresolved
 proc latch::decide {rising skew} {
-    variable deck
+    variable prepared
     variable runs
     variable offsets
 
+    if {$prepared eq ""} {
+        error "latch: no deck is prepared"
+    }
     set dir $::env(SIGNOFF_DIR)
-    set text [latch::slurp $deck]
-    set netlist $::env(SIGNOFF_NETLIST)
-    set text [latch::use_netlist $text $::env(SIGNOFF_HEADER) $netlist [latch::slurp $netlist]]
-    set text [latch::replace_line $text {^\.param\s+skew\s*=} ".param skew=$skew"]
+    set text [latch::replace_line $prepared {^\.param\s+skew\s*=} ".param skew=$skew"]
     set text [latch::replace_line $text {^\.param\s+rising\s*=} ".param rising=$rising"]
 
     incr runs
@@ -191,6 +192,11 @@ proc latch::main {argv} {
     }
     file mkdir $::env(SIGNOFF_DIR)
     latch::write_spiceinit $::env(SIGNOFF_DIR)
+
+    # put the run's netlist in the deck once, for every simulation of both bisections
+    set netlist $::env(SIGNOFF_NETLIST)
+    set latch::prepared [latch::use_netlist [latch::slurp $deck] $::env(SIGNOFF_HEADER) $netlist \
+        [latch::slurp $netlist]]
 
     puts "latch: rising D edge"
     set rise [latch::capture 1 -400.0 300.0]

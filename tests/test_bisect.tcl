@@ -96,6 +96,9 @@ check_error latch.netlist.prefix_only \
 check_error latch.netlist.no_include {latch::use_netlist "title\nxdut d clk vref q vddd 0 capture_latch\n" /h /n $defined} \
     "*includes no cell netlist"
 
+# Refuse to simulate before the deck is prepared
+check_error latch.decide.unprepared {latch::decide 1 0.0} "*no deck is prepared*"
+
 # Sum the CPU time of the simulation logs, and refuse a log without it
 set cases [file join $test::root tests cases]
 set latch::cpu 0.0
