@@ -257,6 +257,12 @@ built yet and stands in ``signoff/pending``.
      - major
      - The Ports table asks to keep hit high until captured has risen.
      - no bench
+   * - W7
+     - A latch near its threshold settles up to 81 ps after captured, whose replica resolves at
+       full overdrive.
+     - minor
+     - The Ports table says to read the codes just before the next hit.
+     - no bench
    * - L1
      - In the first drawn core the p and n tap nets coupled unequally into vbn and vctrl, and the tap
        delay fell from 137 to 124 ps along the line.

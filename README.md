@@ -90,7 +90,7 @@ Other everyday actions:
 | en | in | vdd | 1 runs, 0 powers down |
 | trim_T_B | in | vdd | Trim code bit B (0 to 4) of tap T (0 to 31), static; 31 is the slowest |
 | code_T | out | vddd | Captured state of phase T, held until the next hit |
-| captured | out | vddd | Rises once the latches have resolved after a hit, falls with the hit |
+| captured | out | vddd | Rises after a hit once a latch with its input clear of its threshold has resolved, and falls with the hit. A latch whose tap edge lies within a few picoseconds of its sampling instant can settle later, so read the codes just before the next hit |
 | vdd, vddd, vss | supply | | Analog supply, capture supply (both 1.08 V to 1.32 V), ground |
 
 The bin of a hit is the tap i with code_i = 1 and code_(i+1) = 0, taken circularly. That boundary is
