@@ -258,10 +258,10 @@ built yet and stands in ``signoff/pending``.
      - The Ports table asks to keep hit high until captured has risen.
      - no bench
    * - W7
-     - A latch near its threshold settles up to 81 ps after captured, whose replica resolves at
-       full overdrive.
+     - In a whole-macro run on the latch of c21d110, a latch near threshold settled up to 81 ps
+       after captured; the replica resolves at full overdrive.
      - minor
-     - The Ports table says to read the codes just before the next hit.
+     - Ports table: read the codes just before the next hit.
      - no bench
    * - L1
      - In the first drawn core the p and n tap nets coupled unequally into vbn and vctrl, and the tap
